@@ -1,0 +1,20 @@
+"""Build every cell's layout and netlist into build/."""
+
+import sys
+
+from .cells import write
+from .cells.unit_source import UnitSource
+
+
+def cells():
+    return [UnitSource()]
+
+
+def main(folder="build"):
+    for cell in cells():
+        write(cell, folder)
+        print(f"built {cell.name}")
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:])
