@@ -3,11 +3,17 @@
 import sys
 
 from .cells import write
+from .cells.element_slice import ElementSlice
+from .cells.switch_pair import SwitchPair
 from .cells.unit_source import UnitSource
 
 
 def cells():
     return [UnitSource()]
+
+
+def schematics():
+    return [UnitSource(), SwitchPair(1), SwitchPair(4), ElementSlice()]
 
 
 def main(folder="build"):
