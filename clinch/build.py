@@ -9,7 +9,7 @@ from .cells.unit_source import UnitSource
 
 
 def cells():
-    return [UnitSource()]
+    return [UnitSource(), SwitchPair(1), SwitchPair(4)]
 
 
 def schematics():

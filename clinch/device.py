@@ -27,6 +27,7 @@ PAD_LI_HEIGHT = 210
 METAL_PAD = 290
 LI_MIN_HEIGHT = 360
 METAL_MIN_HEIGHT = 370
+NPC_ENCLOSURE = 100
 
 
 class Drawing:
@@ -101,6 +102,7 @@ class Row:
     diffusions: list
     gates: list
     sides: list = field(default_factory=list)
+    spread: int = SOURCE_DRAIN
 
     def __post_init__(self):
         device = f"{self.kind}_01v8"
@@ -124,30 +126,41 @@ class Row:
         same_side = self.sides[index - 1] == self.sides[index]
         shared = same_side and self.gates[index - 1] == self.gates[index]
         if same_side and not shared:
-            return max(SOURCE_DRAIN, tech.snap(pad + rule("poly.2") - self.length))
-        return SOURCE_DRAIN
+            return max(self.spread, tech.snap(pad + rule("poly.2") - self.length))
+        return self.spread
+
+    def end(self):
+        """Width of each end diffusion, whose contact sits as far from the gate as an inner one."""
+        return max(ROW_END, self.spread // 2 + CONTACT // 2 + END_ENCLOSURE)
 
     def gate_lefts(self):
         lefts, x = [], 0
         for index in range(len(self.gates)):
-            x += self.spacing(index)
+            x += self.end() if index == 0 else self.spacing(index)
             lefts.append(x)
             x += self.length
         return lefts
+
+    def column_centres(self):
+        lefts = self.gate_lefts()
+        centres = [self.end() - self.spread // 2]
+        for index in range(1, len(lefts)):
+            centres.append((lefts[index - 1] + self.length + lefts[index]) // 2 // tech.GRID * tech.GRID)
+        centres.append(lefts[-1] + self.length + self.spread // 2)
+        return centres
 
     def draw(self, layout, name):
         drawing = Drawing(layout, name)
         w, l = self.width, self.length
         lefts = self.gate_lefts()
-        right = lefts[-1] + l + ROW_END
+        right = lefts[-1] + l + self.end()
         drawing.box("diff", 0, 0, right, w)
         grow = tech.IMPLANT_ENCLOSURE
         drawing.box("psdm" if self.kind == "pfet" else "nsdm", -grow, -grow, right + grow, w + grow)
 
         # source and drain columns
-        edges = [0] + [left + l for left in lefts]
-        for index, edge in enumerate(edges):
-            left = edge + (END_ENCLOSURE if index == 0 else TO_GATE)
+        for index, centre in enumerate(self.column_centres()):
+            left = centre - CONTACT // 2
             cuts = contacts(0, w, CONTACT, CONTACT_PITCH, END_ENCLOSURE)
             low, high = cuts[0] - rule("li.5"), cuts[-1] + CONTACT + rule("li.5")
             if high - low < LI_MIN_HEIGHT:
@@ -190,11 +203,19 @@ class Row:
             cuts = contacts(pad_left, pad_right, CONTACT, CONTACT_PITCH, rule("licon.8a"))
             for x in cuts:
                 drawing.box("licon", x, cut_bottom, x + CONTACT, cut_bottom + CONTACT)
-            npc = 100
-            drawing.box("npc", cuts[0] - npc, cut_bottom - npc, cuts[-1] + CONTACT + npc, cut_bottom + CONTACT + npc)
             metal = mcon_bar(drawing, cuts[0] - rule("li.5"), cuts[-1] + CONTACT + rule("li.5"), cut_bottom)
             for index in group:
                 drawing.terminals[f"g{index}"] = metal
+        # one nitride cut over each side's poly contacts, so that close ones never leave a slot
+        for side in ("top", "bottom"):
+            cuts = [box for box in drawing.cell.shapes(layout.layer(*LAYER["licon"])).each()
+                    if (box.bbox().bottom > w if side == "top" else box.bbox().top < 0)]
+            if cuts:
+                whole = kdb.Box()
+                for cut in cuts:
+                    whole += cut.bbox()
+                drawing.box("npc", whole.left - NPC_ENCLOSURE, whole.bottom - NPC_ENCLOSURE,
+                            whole.right + NPC_ENCLOSURE, whole.top + NPC_ENCLOSURE)
         drawing.terminals["diffusion"] = kdb.Box(0, 0, right, w)
         return drawing
 

@@ -1,0 +1,40 @@
+"""Vias and straight wires on fixed widths, for routing inside a cell."""
+
+from .tech import rule
+
+VIA = rule("via.1a_a")
+SIDE = rule("via.4a")
+END = rule("via.5a")
+WIDTH = VIA + 2 * SIDE
+PITCH = WIDTH + rule("m2.2")
+
+
+def via(drawing, x, y, met1="y", met2="y"):
+    """A via1 centred at (x, y), with met1 and met2 pads long along the axis given for each."""
+    drawing.box("via", x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
+    for layer, axis in (("met1", met1), ("met2", met2)):
+        half, long = WIDTH // 2, VIA // 2 + END
+        if axis == "x":
+            half, long = long, half
+        drawing.box(layer, x - half, y - long, x + half, y + long)
+
+
+def column(drawing, x, low, high, layer="met2"):
+    """A vertical wire of via width, ending a via's enclosure past each end."""
+    low, high = sorted((low, high))
+    long = VIA // 2 + END
+    return drawing.box(layer, x - WIDTH // 2, low - long, x + WIDTH // 2, high + long)
+
+
+def track(drawing, y, left, right, layer="met1"):
+    """A horizontal wire of via width, ending a via's enclosure past each end."""
+    left, right = sorted((left, right))
+    long = VIA // 2 + END
+    return drawing.box(layer, left - long, y - WIDTH // 2, right + long, y + WIDTH // 2)
+
+
+def drop(drawing, x, start, end, along="y"):
+    """From a met1 terminal at (x, start) on met2 to a met1 track at (x, end)."""
+    via(drawing, x, start, met1=along)
+    column(drawing, x, start, end)
+    via(drawing, x, end, met1="x")
