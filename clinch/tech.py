@@ -107,7 +107,7 @@ MAGIC_RULE = {
     "licon.8a": 80,       # poly enclosure of licon, one direction
     "licon.11": 55,       # diffusion licon to gate
     "licon.14": 190,      # poly licon to diffusion
-    "licon.9": 235,       # poly licon to p-diffusion
+    "licon.9 + psdm.5a": 235,  # poly licon to p-diffusion
     "diff/tap.8": 180,    # nwell enclosure of p-diffusion
     "diff/tap.9": 340,    # n-diffusion spacing to nwell
     "diff/tap.10": 180,   # nwell enclosure of n-tap
@@ -127,7 +127,7 @@ MAGIC_MESSAGE = {
     "licon.8a": "poly overlap of poly contact < %d in one direction",
     "licon.11": "Diffusion contact to gate",
     "licon.14": "poly contact spacing to diffusion",
-    "licon.9": "poly contact spacing to P-diffusion",
+    "licon.9 + psdm.5a": "poly contact spacing to P-diffusion",
     "diff/tap.8": "N-well overlap of P-Diffusion",
     "diff/tap.9": "N-Diffusion spacing to N-well",
     "diff/tap.10": "N-well overlap of N-tap",

@@ -8,18 +8,6 @@ from clinch import tech
 
 CASES = Path(__file__).parent / "cases"
 
-# Rules whose lookup fails through a fault of clinch.tech.
-MAGIC_FAULT = {
-    "licon.9": pytest.mark.xfail(strict=True, raises=KeyError,
-                                 reason="clinch.tech keys this rule as licon.9, but the kit's Magic file tags its "
-                                        "statement (licon.9 + psdm.5a), so no statement carries (licon.9)"),
-}
-
-
-def with_faults(names, faults):
-    return [pytest.param(name, marks=faults[name]) if name in faults else name for name in names]
-
-
 @pytest.fixture(scope="module")
 def deck():
     return kit_rules.deck_text()
@@ -52,7 +40,7 @@ def test_deck_area(deck, name):
     assert kit_rules.deck_area(deck, name) == Decimal(str(tech.DECK_AREA[name]))
 
 
-@pytest.mark.parametrize("name", with_faults(tech.MAGIC_RULE, MAGIC_FAULT))
+@pytest.mark.parametrize("name", list(tech.MAGIC_RULE))
 def test_magic_rule(magic, name):
     assert kit_rules.magic_value(magic, name, tech.MAGIC_MESSAGE[name]) == tech.MAGIC_RULE[name]
 
