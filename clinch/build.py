@@ -4,16 +4,17 @@ import sys
 
 from .cells import write
 from .cells.element_slice import ElementSlice
+from .cells.guard_ring import GuardRing
 from .cells.switch_pair import SwitchPair
 from .cells.unit_source import UnitSource
 
 
 def cells():
-    return [UnitSource(), SwitchPair(1), SwitchPair(4)]
+    return [UnitSource(), SwitchPair(1), SwitchPair(4), GuardRing(), ElementSlice()]
 
 
 def schematics():
-    return [UnitSource(), SwitchPair(1), SwitchPair(4), ElementSlice()]
+    return cells()
 
 
 def main(folder="build"):

@@ -15,6 +15,8 @@ single long pfet, so the two gates cross low and one switch is on before
 the other turns off.
 """
 
+import klayout.db as kdb
+
 from .. import tech, wire
 from ..device import Drawing, Row, tap_strip
 from ..netlist import Circuit
@@ -149,6 +151,7 @@ class SwitchPair(Cell):
         for port, box in ports.items():
             drawing.label("met1", port, box)
         drawing.terminals.update(ports)
+        drawing.terminals["BUS_via"] = kdb.Box(switches["d1"].center().x, bus_y, switches["d1"].center().x, bus_y)
         return drawing
 
 
