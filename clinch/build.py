@@ -10,7 +10,7 @@ from .cells.unit_source import UnitSource
 
 
 def cells():
-    return [UnitSource(), SwitchPair(1), SwitchPair(4), GuardRing(), ElementSlice()]
+    return [UnitSource(), *(SwitchPair(stage) for stage in (1, 2, 3, 4)), GuardRing(), ElementSlice()]
 
 
 def schematics():

@@ -168,13 +168,15 @@ class Row:
                 low, high = middle - LI_MIN_HEIGHT // 2, middle + LI_MIN_HEIGHT // 2
             for y in cuts:
                 drawing.box("licon", left, y, left + CONTACT, y + CONTACT)
-            metal_low, metal_high = min(0, low), max(w, high)
+            drawing.box("li", left, low, left + CONTACT, high)
+            vias = contacts(low, high, CONTACT, MCON_PITCH, 0)
+            for y in vias:
+                drawing.box("mcon", left, y, left + CONTACT, y + CONTACT)
+            metal_low = min(0, low, vias[0] - rule("m1.5"))
+            metal_high = max(w, high, vias[-1] + CONTACT + rule("m1.5"))
             if metal_high - metal_low < METAL_MIN_HEIGHT:
                 metal_low = (metal_low + metal_high - METAL_MIN_HEIGHT) // 2
                 metal_high = metal_low + METAL_MIN_HEIGHT
-            drawing.box("li", left, low, left + CONTACT, high)
-            for y in contacts(low, high, CONTACT, MCON_PITCH, 0):
-                drawing.box("mcon", left, y, left + CONTACT, y + CONTACT)
             drawing.terminals[f"d{index}"] = drawing.box(
                 "met1", left - rule("791_m1.4"), metal_low, left + CONTACT + rule("791_m1.4"), metal_high)
 
