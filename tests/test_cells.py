@@ -74,3 +74,14 @@ def test_gate_count_equals_device_count(written):
     diff = kdb.Region(top.begin_shapes_rec(layout.layer(*tech.LAYER["diff"])))
     text = (folder / "spice" / f"{cell.name}.spice").read_text()
     assert (poly & diff).merged().count() == device_count(text, cell.name)
+
+
+@pytest.mark.parametrize("stage", [1, 2, 3, 4])
+def test_logic_pfets_are_long(stage):
+    """Design review B2 and L1: every driver pfet is at least 0.35 um long, the switches aside."""
+    from clinch.cells.switch_pair import SwitchPair
+
+    circuit = SwitchPair(stage).circuit()
+    logic = [device for device in circuit.devices if device.kind == "pfet_01v8" and not device.name.startswith("switch_")]
+    assert len(logic) == 8
+    assert min(device.l for device in logic) >= 350

@@ -1,18 +1,21 @@
 """The element's switches with their driver.
 
 Three pfets share the element's drain bus: the OUTP and OUTN switches and
-the test switch to the wake-up check's bus. The driver is two NAND gates
-in a chain, each gated by the inverted test select, so that in normal
-operation the two output switches get complementary gates and in a test
-both are off while the test switch is on.
+the test switch to the wake-up check's bus. In normal operation the two
+output switches get complementary gates, and while the test select T is
+high both are off and the test switch is on.
 
-    gt = not T          test switch gate
-    gp = not (D and gt) OUTP switch gate, low for a high bit
-    gn = not (gp and gt) OUTN switch gate
+Each output gate is pulled down by its data input, gated by the inverted
+test select, and pulled up only through a pfet whose gate is the other
+output gate. An output switch therefore turns off only once the other is
+on, so the element current is never interrupted and the cascode stays in
+saturation. A plain inverter chain crossed high on the falling data edge
+(1.18 V at tt), which opened both switches at once.
 
-Falling gate edges go through two series nfets and rising ones through a
-single long pfet, so the two gates cross low and one switch is on before
-the other turns off.
+    gt = not T
+    db = not D
+    gp falls when D and gt, rises when not D and gn low, or not gt
+    gn falls when db and gt, rises when not db and gp low, or not gt
 """
 
 import klayout.db as kdb
@@ -34,10 +37,12 @@ LOGIC_NFET = (840, 150)
 SPREAD_LONG = 450
 SPREAD_SHORT = 650
 
-TRACKS = ["T", "D", "gt", "gp", "gn"]
+TRACKS = ["T", "D", "db", "gt", "gp", "gn"]
 TAP_GAP = 400
 WELL_ENCLOSURE = 200
 REGION_GAP = 500
+NFETS = ["nfets_inverters", "nfets_gates"]
+PFETS = ["pfets_inverters", "pfets_gates", "switches", "test"]
 
 
 class SwitchPair(Cell):
@@ -56,26 +61,29 @@ class SwitchPair(Cell):
             circuit.mos(f"switch_{output.lower()}", "pfet_01v8", output, gate, "BUS", "VDD",
                         self.switch_width, SWITCH_LENGTH)
 
-        # test select inverter
-        circuit.mos("select_p", "pfet_01v8", "gt", "T", "VDD", "VDD", *LOGIC_PFET)
-        circuit.mos("select_n", "nfet_01v8", "gt", "T", "VSS", "VSS", *LOGIC_NFET)
+        # test select and data inverters
+        for output, data in (("gt", "T"), ("db", "D")):
+            circuit.mos(f"{output}_p", "pfet_01v8", output, data, "VDD", "VDD", *LOGIC_PFET)
+            circuit.mos(f"{output}_n", "nfet_01v8", output, data, "VSS", "VSS", *LOGIC_NFET)
 
-        # two gated NAND stages
-        for output, first in (("gp", "D"), ("gn", "gp")):
-            circuit.mos(f"{output}_pa", "pfet_01v8", output, first, "VDD", "VDD", *LOGIC_PFET)
-            circuit.mos(f"{output}_pb", "pfet_01v8", output, "gt", "VDD", "VDD", *LOGIC_PFET)
-            circuit.mos(f"{output}_na", "nfet_01v8", output, first, f"{output}_stack", "VSS", *LOGIC_NFET)
-            circuit.mos(f"{output}_nb", "nfet_01v8", f"{output}_stack", "gt", "VSS", "VSS", *LOGIC_NFET)
+        # output gates, each lifted only through the other
+        for output, data, other in (("gp", "D", "gn"), ("gn", "db", "gp")):
+            circuit.mos(f"{output}_test", "pfet_01v8", output, "gt", "VDD", "VDD", *LOGIC_PFET)
+            circuit.mos(f"{output}_lift_a", "pfet_01v8", f"{output}_lift", data, "VDD", "VDD", *LOGIC_PFET)
+            circuit.mos(f"{output}_lift_b", "pfet_01v8", output, other, f"{output}_lift", "VDD", *LOGIC_PFET)
+            circuit.mos(f"{output}_pull_a", "nfet_01v8", output, data, f"{output}_stack", "VSS", *LOGIC_NFET)
+            circuit.mos(f"{output}_pull_b", "nfet_01v8", f"{output}_stack", "gt", "VSS", "VSS", *LOGIC_NFET)
         return circuit
 
     def rows(self):
         width = self.switch_width
         return {
-            "pfets": Row("pfet", *LOGIC_PFET, ["gt", "VDD", "gp", "VDD", "gn", "VDD"], ["T", "D", "gt", "gp", "gt"],
-                         ["bottom"] * 5, SPREAD_LONG),
-            "nfets_select": Row("nfet", *LOGIC_NFET, ["gt", "VSS", "gp_stack", "gp"], ["T", "gt", "D"],
-                                ["top"] * 3, SPREAD_SHORT),
-            "nfets_gn": Row("nfet", *LOGIC_NFET, ["gn", "gn_stack", "VSS"], ["gp", "gt"], ["top"] * 2, SPREAD_SHORT),
+            "nfets_inverters": Row("nfet", *LOGIC_NFET, ["gt", "VSS", "db"], ["T", "D"], ["top"] * 2, SPREAD_SHORT),
+            "nfets_gates": Row("nfet", *LOGIC_NFET, ["gp", "gp_stack", "VSS", "gn_stack", "gn"], ["D", "gt", "gt", "db"],
+                               ["top"] * 4, SPREAD_SHORT),
+            "pfets_inverters": Row("pfet", *LOGIC_PFET, ["gt", "VDD", "db"], ["T", "D"], ["bottom"] * 2, SPREAD_LONG),
+            "pfets_gates": Row("pfet", *LOGIC_PFET, ["gn", "gn_lift", "VDD", "gp_lift", "gp", "VDD", "gn"],
+                               ["gp", "db", "D", "gn", "gt", "gt"], ["bottom"] * 6, SPREAD_LONG),
             "switches": Row("pfet", width, SWITCH_LENGTH, ["OUTP", "BUS", "OUTN"], ["gp", "gn"], ["bottom"] * 2),
             "test": Row("pfet", width, SWITCH_LENGTH, ["BUS", "TBUS"], ["gt"], ["bottom"]),
         }
@@ -88,26 +96,32 @@ class SwitchPair(Cell):
         gap = tech.rule("difftap.3")
 
         # nfets left and low, pfets right and high, so that no two drops share an x
-        placed = {"nfets_select": drawing.place(made["nfets_select"], 0, 0)}
-        placed["nfets_gn"] = drawing.place(made["nfets_gn"], placed["nfets_select"]["diffusion"].right + gap, 0)
-        nfet_top = max(box.top for name in ("nfets_select", "nfets_gn") for box in placed[name].values())
+        placed, x = {}, 0
+        for name in NFETS:
+            placed[name] = drawing.place(made[name], x, 0)
+            x = placed[name]["diffusion"].right + gap
+        nfet_right = x - gap
+        nfet_top = max(box.top for name in NFETS for box in placed[name].values())
         first_track = nfet_top + tech.rule("m1.2") + wire.WIDTH // 2
         track_y = {net: first_track + index * wire.PITCH for index, net in enumerate(TRACKS)}
-        lowest_pad = min(box.bottom for key, box in made["pfets"].terminals.items() if key.startswith("g"))
+        lowest_pad = min(box.bottom for name in PFETS for key, box in made[name].terminals.items() if key.startswith("g"))
         pfet_y = track_y[TRACKS[-1]] + wire.WIDTH // 2 + tech.rule("m1.2") - lowest_pad
-        placed["pfets"] = drawing.place(made["pfets"], placed["nfets_gn"]["diffusion"].right + REGION_GAP, pfet_y)
-        placed["switches"] = drawing.place(made["switches"], placed["pfets"]["diffusion"].right + gap, pfet_y)
-        placed["test"] = drawing.place(made["test"], placed["switches"]["diffusion"].right + gap, pfet_y)
+        x = nfet_right + REGION_GAP
+        for name in PFETS:
+            placed[name] = drawing.place(made[name], x, pfet_y)
+            x = placed[name]["diffusion"].right + gap
 
-        # drops from terminals to the channel tracks
+        # drops from terminals to the channel tracks, one for each gate pad
         spans = {net: [] for net in TRACKS}
         for name, row in rows.items():
-            terminals = placed[name]
+            terminals, dropped = placed[name], []
             for index, net in enumerate(row.gates):
-                if net in spans:
+                pad = terminals[f"g{index}"]
+                if net in spans and pad not in dropped:
                     x = row_gate_centre(terminals, index)
-                    wire.drop(drawing, x, terminals[f"g{index}"].center().y, track_y[net], along="x")
+                    wire.drop(drawing, x, pad.center().y, track_y[net], along="x")
                     spans[net].append(x)
+                    dropped.append(pad)
             for index, net in enumerate(row.diffusions):
                 if net in spans:
                     column = terminals[f"d{index}"]
@@ -123,27 +137,23 @@ class SwitchPair(Cell):
         wire.track(drawing, bus_y, switches["d1"].center().x, test["d0"].center().x, "met2")
 
         # supply taps and their columns
-        top = max(placed[name]["diffusion"].top for name in ("pfets", "switches", "test"))
-        left, right = placed["pfets"]["diffusion"].left, test["diffusion"].right
+        top = max(placed[name]["diffusion"].top for name in PFETS)
+        left, right = placed[PFETS[0]]["diffusion"].left, test["diffusion"].right
         ntap = drawing.place(tap_strip(layout, f"{self.name}_ntap", "n", right - left), left, top + TAP_GAP)
-        for index, net in enumerate(rows["pfets"].diffusions):
-            if net == "VDD":
-                column = placed["pfets"][f"d{index}"]
-                drawing.box("met1", column.left, column.top - 10, column.right, ntap["tap"].bottom + 10)
-        nfet_right = placed["nfets_gn"]["diffusion"].right
         ptap = drawing.place(tap_strip(layout, f"{self.name}_ptap", "p", nfet_right), 0, -TAP_GAP - 290)
-        for name in ("nfets_select", "nfets_gn"):
-            for index, net in enumerate(rows[name].diffusions):
-                if net == "VSS":
-                    column = placed[name][f"d{index}"]
+        for name, row in rows.items():
+            for index, net in enumerate(row.diffusions):
+                column = placed[name][f"d{index}"]
+                if net == "VDD":
+                    drawing.box("met1", column.left, column.top - 10, column.right, ntap["tap"].bottom + 10)
+                elif net == "VSS":
                     drawing.box("met1", column.left, ptap["tap"].top - 10, column.right, column.bottom + 10)
 
         # implants and well
-        pfet_rows = [placed[name]["diffusion"] for name in ("pfets", "switches", "test")]
+        pfet_rows = [placed[name]["diffusion"] for name in PFETS]
         drawing.cover("psdm", pfet_rows, tech.IMPLANT_ENCLOSURE)
-        drawing.cover("nsdm", [placed[name]["diffusion"] for name in ("nfets_select", "nfets_gn")], tech.IMPLANT_ENCLOSURE)
-        well = drawing.cover("nwell", pfet_rows + [ntap["diffusion"]], WELL_ENCLOSURE)
-        drawing.terminals["well"] = well
+        drawing.cover("nsdm", [placed[name]["diffusion"] for name in NFETS], tech.IMPLANT_ENCLOSURE)
+        drawing.terminals["well"] = drawing.cover("nwell", pfet_rows + [ntap["diffusion"]], WELL_ENCLOSURE)
 
         # ports
         ports = {"VDD": ntap["tap"], "VSS": ptap["tap"], "D": tracks["D"], "T": tracks["T"],
