@@ -1,0 +1,63 @@
+test release: share of a selected element's current on the test bus, and the test bus of a dead element
+
+* supplies and inputs
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vd d 0 {vdd}
+Vt t 0 0
+Voutp outp 0 0.9
+Voutn outn 0 0.9
+Vtbus tbus 0 0.9
+
+* replica unit, diode-connected across source and cascode so that its source sits at the slice source's VSD
+Xreplica_source replica_mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=3
+Xreplica_cascode vbp vbc replica_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5
+Ibias vbp 0 1u
+Vbc vbc 0 0
+
+Xdut vdd vss vbp vbc d t outp outn tbus element_slice
+
+* CPU budget: about 0.5 s a corner
+
+.control
+
+* unit current, kept through the sweeps as the cascode's model drain current
+save all @m.xdut.xunit.xcascode.msky130_fd_pr__pfet_01v8[id]
+
+* cascode bias servo, as in slice_compliance.sp
+let target = 0.1
+repeat 8
+  op
+  let margin = v(vdd) - v(xdut.xunit.mid) - abs(@m.xdut.xunit.xsource.msky130_fd_pr__pfet_01v8[vdsat])
+  let vbc_next = v(vbc) + margin - target
+  alter vbc dc = $&vbc_next
+end
+set supply = "$&v(vdd)"
+
+* good element under test, D high, OUTP at 0.5 and 1.3 V
+alter vt dc = $supply
+dc voutp 0.5 1.3 0.8
+let share_p = vecmin(i(vtbus) / @m.xdut.xunit.xcascode.msky130_fd_pr__pfet_01v8[id])
+set plot_p = $curplot
+
+* good element under test, D low, OUTN at 0.5 and 1.3 V
+alter vd dc = 0
+dc voutn 0.5 1.3 0.8
+let share_n = vecmin(i(vtbus) / @m.xdut.xunit.xcascode.msky130_fd_pr__pfet_01v8[id])
+* A scalar passed through a string keeps only six digits, so the first
+* sweep's share is read from its own plot by name.
+let shares = vector(2)
+let shares[0] = {$plot_p}.share_p
+let shares[1] = share_n
+let tbus_share = vecmin(shares)
+print tbus_share
+
+* dead element, cascode off, D high, OUTP at 1.25 and 1.3 V
+alter vbc dc = $supply
+alter vd dc = $supply
+dc voutp 1.25 1.3 0.05
+let tbus_dead_na = vecmax(abs(i(vtbus))) * 1e9
+print tbus_dead_na
+
+.endc
+.end

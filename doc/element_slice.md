@@ -124,6 +124,44 @@ The on switch therefore drops far more than 70 mV when its output is low.
 This costs nothing in compliance, and the stack budget is set at
 OUTP = 1.3 V, where the switch has the most gate drive.
 
+## Test-bus release
+
+With a driver of two plain inverters, an element under test would keep one
+output switch on beside the test switch. A good element would then leak part
+of its current into OUTP or OUTN, and a dead element would be fed backwards
+from OUTP through the two on switches into the test bus, so the wake-up check
+would pass it. Our driver holds both output switches off while T is high.
+
+`benches/test_release.sp` biases the slice as above, then sets T high and
+holds TBUS at 0.9 V. For a good element it sweeps the selected output to
+0.5 and 1.3 V with the other at 0.9 V, with D high and with D low, and prints
+the smallest ratio of the TBUS current to the unit's current, taken as the
+cascode's drain current from the model (`tbus_share`). For a dead element it
+sets VBC to VDD, which turns the cascode off, holds D high, and prints the
+largest TBUS current with OUTP at 1.25 and 1.3 V (`tbus_dead_na`).
+
+Each figure below comes from
+`signoff sim signoff/dac.toml test_release --schematic --corner CORNER --out build/benches/test_release_CORNER`,
+with CORNER the corner of its row.
+
+| Corner | tbus_share | tbus_dead_na |
+|---|---|---|
+| tt | 1.000004 | 0.00455 |
+| ss_cold | 1.000003 | 0.00455 |
+| ss_hot | 1.000004 | 0.00455 |
+| ff_cold | 1.000004 | 0.00455 |
+| ff_hot | 1.000004 | 0.00456 |
+
+The rows ask for a share of at least 0.999 and at most 10 nA from a dead
+element, against the 750 nA of the 75 % threshold of a stage-4 element, and
+all five corners meet them. Both figures are set by ngspice's minimum
+conductance of 1e-12 S across the junctions rather than by the devices,
+which is why the dead current is the same at every corner and the share
+reads a few parts per million above one. The `run.sp` of the tt and ff_hot
+runs, rerun with `ngspice -b` after `.option gmin=1e-15` was added, gave a
+share of 1.000000 and a dead current of 0.055 pA at tt and 0.065 pA at
+ff_hot.
+
 ## Status
 
 All rows of the slice hold on the schematic. Its layout is not drawn yet, so
