@@ -26,7 +26,7 @@ from ..netlist import Circuit
 from . import Cell
 
 # Switch width for each stage, for under 70 mV across the on switch.
-SWITCH_WIDTH = {1: 8000, 2: 2000, 3: 500, 4: 420}
+SWITCH_WIDTH = {1: 10000, 2: 2500, 3: 650, 4: 420}
 SWITCH_LENGTH = 150
 
 # Driver sizes: logic pfets at least 0.35 um long for power-down leakage (design review B2, L1).
