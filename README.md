@@ -1,0 +1,69 @@
+# clinch
+
+clinch is the element array of a recursive multibit sigma-delta audio DAC
+on SKY130 at 1.8 V. Thirty-two current-steering elements in four stages of
+eight (64, 16, 4 and 1 unit current sources of 1 uA) are summed into two
+current outputs. The array has its own bias and power-down circuit and a
+StrongARM comparator that checks each element at wake-up. The Python
+package `clinch` draws every cell with klayout.db and writes its SPICE
+netlist beside its GDS from the same description.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | builds every layout and netlist into `build/` and runs `signoff run signoff/dac.toml` |
+| `make test` | runs pytest, the build and the sign-off, and prints `signoff/pending` |
+| `make layout` | only builds the layouts and netlists |
+| `make views` | copies the built netlists to `views/`, where `[[rebuilt]]` holds them equal |
+
+On a fresh machine `.ci/run` installs what the tests need (Python packages
+with pip, and make, patch and rsync from Debian where they are missing) and
+then calls `make test`. It fails when the sign-off says FAIL.
+
+## Tools
+
+The project needs the machine's `signoff` command, the sky130A process kit
+under `PDK_ROOT`, ngspice, Magic, Netgen and KLayout on `PATH`, and Python
+3.11 with klayout, numpy, scipy and pytest. `signoff` is the project's
+sign-off. Its last line is one of SIGNOFF PASS, OPEN, PARTIAL, FAIL or
+ERROR, and only SIGNOFF PASS is signed off. While `signoff/pending` holds a
+row, a run ends SIGNOFF OPEN at best.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `clinch/tech.py` | SKY130 layers and the rule values used, named after the kit's rules |
+| `clinch/device.py` | MOS rows and tap strips drawn with klayout.db |
+| `clinch/netlist.py` | SPICE subcircuits of kit devices and of our cells |
+| `clinch/wire.py` | vias and straight wires for routing inside a cell |
+| `clinch/cells/` | unit source, switch pair, guard ring, element slice |
+| `benches/` | ngspice decks, one per bench, and the unit sizing sweep |
+| `signoff/` | `dac.toml`, the locked limits copy, `pending` |
+| `views/` | committed netlists, held equal to the built ones |
+| `tests/` | pytest, with own inputs in `tests/cases/` |
+| `doc/` | design notes and `design_review.rst` |
+
+## Cells
+
+| Cell | Contents | Notes |
+|---|---|---|
+| `unit_source` | pfet source 4/3 um under a pfet cascode 4/0.5 um | `doc/unit_sizing.md` |
+| `switch_pair_s1` to `s4` | OUTP, OUTN and test switches with their driver | `doc/switch_pair.md` |
+| `guard_ring` | n-tap and p-tap rings around one unit source | `doc/element_slice.md` |
+| `element_slice` | one stage-4 element inside both rings | `doc/element_slice.md` |
+
+## CI wall time
+
+The whole of `.ci/run` was timed in a fresh clone with an empty HOME, once
+with all of this machine's cores and once restricted to two of them. Both
+runs ended SIGNOFF OPEN with the same items.
+
+| Cores | Command | Wall time |
+|---|---|---|
+| 8 | `time env HOME=/tmp/emptyhome .ci/run` | 25 s |
+| 2 | `time env HOME=/tmp/emptyhome taskset -c 0,1 .ci/run` | 63 s |
+
+On two cores the sign-off reported 58 s for the spec benches, 10 s for
+DRC, 9 s for extraction and 6 s for LVS, and its checks overlap.
