@@ -63,12 +63,8 @@ def sweep(corner, width, length):
         raise SweepFailed(f"{' '.join(words)} left {len(logs)} run logs, not {SAMPLES}")
     samples = [read(log) for log in logs]
 
-    # pooled spread about each run's mean, N - 1 degrees of freedom a run
     ratios = numpy.array([[sample[f"unit{n}"] for n in range(1, UNITS + 1)] for sample in samples])
-    freedom = SAMPLES * (UNITS - 1)
-    sigma = math.sqrt(((ratios - ratios.mean(axis=1, keepdims=True)) ** 2).sum() / freedom)
-    low = sigma * math.sqrt(freedom / stats.chi2.ppf(0.975, freedom))
-    high = sigma * math.sqrt(freedom / stats.chi2.ppf(0.025, freedom))
+    sigma, low, high = pooled(ratios)
 
     # bias loop must have settled
     margins = [sample["margin"] for sample in samples]
@@ -82,6 +78,17 @@ def sweep(corner, width, length):
             "low": 100 * low, "high": 100 * high, "gm_id": numpy.mean([sample["gm_id"] for sample in samples]),
             "vdsat": numpy.mean([sample["vdsat"] for sample in samples]),
             "cell_mean": numpy.mean(cell), "cell_sigma": 100 * numpy.std(cell, ddof=1)}
+
+
+def pooled(ratios):
+    """Spread about each run's mean, pooled over the runs, with its 95 % interval."""
+    ratios = numpy.asarray(ratios, dtype=float)
+    runs, units = ratios.shape
+    freedom = runs * (units - 1)
+    sigma = math.sqrt(((ratios - ratios.mean(axis=1, keepdims=True)) ** 2).sum() / freedom)
+    low = sigma * math.sqrt(freedom / stats.chi2.ppf(0.975, freedom))
+    high = sigma * math.sqrt(freedom / stats.chi2.ppf(0.025, freedom))
+    return sigma, low, high
 
 
 def pelgrom(result, width, length):
