@@ -13,10 +13,6 @@ def cells():
     return [UnitSource(), *(SwitchPair(stage) for stage in (1, 2, 3, 4)), GuardRing(), ElementSlice()]
 
 
-def schematics():
-    return cells()
-
-
 def main(folder="build"):
     for cell in cells():
         write(cell, folder)

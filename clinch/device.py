@@ -74,14 +74,6 @@ def contacts(low, high, size, pitch, enclosure):
     return [start + index * pitch for index in range(count)]
 
 
-def mcon_column(drawing, left, bottom, top):
-    """li strip over a contact column, and met1 over it, from bottom to top."""
-    drawing.box("li", left, bottom, left + CONTACT, top)
-    for y in contacts(bottom, top, CONTACT, MCON_PITCH, 0):
-        drawing.box("mcon", left, y, left + CONTACT, y + CONTACT)
-    return drawing.box("met1", left - rule("791_m1.4"), bottom, left + CONTACT + rule("791_m1.4"), top)
-
-
 def mcon_bar(drawing, left, right, bottom):
     """li and met1 along a row of poly contacts whose cuts start at bottom."""
     lift = (PAD_LI_HEIGHT - CONTACT) // 2

@@ -40,7 +40,7 @@ def test_instance_nets_in_child_port_order(child_ports, given):
     assert instance == ["Xinner"] + [port.lower() for port in child_ports] + ["VSS", "child"]
 
 
-@pytest.mark.parametrize("cell", build.schematics(), ids=lambda cell: cell.name)
+@pytest.mark.parametrize("cell", build.cells(), ids=lambda cell: cell.name)
 def test_no_card_carries_m(cell):
     for card in cards(cell.circuit().spice()):
         assert not any(word.lower().startswith("m=") for word in card), " ".join(card)
