@@ -77,8 +77,11 @@ Budgets
      - Driver and logic pfets at least 0.35 um long, keep-alive sized at
        ff 85 C.
      - Every driver pfet of ``switch_pair_s1`` to ``s4`` is 0.35 um long,
-       held by ``tests/test_cells.py::test_logic_pfets_are_long``. The
-       powerdown bench is not built yet: ``dac:spec:pd_current*``.
+       held by ``tests/test_cells.py::test_logic_pfets_are_long``, and rows
+       ``driver_leak_s1`` to ``s4`` of ``benches/driver_leakage.sp`` hold
+       each driver under 3 nA at five corners, 0.12 nA at ff_hot
+       (``doc/switch_pair.md``). The powerdown bench of the array is not
+       built yet: ``dac:spec:pd_current*``.
    * - B3
      - As O5, wake 1.85 to 1.95 us with a 4 uA VBC branch.
      - medium

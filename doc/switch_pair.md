@@ -97,3 +97,21 @@ The drop, crossing and glitch limits are our own. The drop limit is the
 switch's share of the 0.5 V stack at OUTP = 1.3 V. The crossing limit keeps
 both switches well on while the element changes sides, and the glitch limit
 keeps the cascode's margin.
+
+## Leakage
+
+`benches/driver_leakage.sp` gives each stage's switch pair its own supply,
+holds T low, the outputs and the test bus at 0.5 V and the bus unfed, as in
+power-down, and prints the larger supply current of the two bit values.
+The figures are from the same sign-off run.
+
+| Row | Limit (nA) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| driver_leak_s1 | 3 | 0.022 | 0.022 | 0.039 | 0.020 | 0.123 |
+| driver_leak_s4 | 3 | 0.022 | 0.022 | 0.029 | 0.020 | 0.113 |
+
+The limit is the 0.1 uA that the power-down budget leaves for drivers and
+logic, shared by 32 drivers. At ff_hot the 32 drivers draw about 4 nA.
+Below about 0.02 nA the figure is set by ngspice's minimum conductance
+across the junctions, so the cold corners and tt show that floor rather
+than the devices.
