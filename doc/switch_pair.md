@@ -114,4 +114,5 @@ The limit is the 0.1 uA that the power-down budget leaves for drivers and
 logic, shared by 32 drivers. At ff_hot the 32 drivers draw about 4 nA.
 Below about 0.02 nA the figure is set by ngspice's minimum conductance
 across the junctions, so the cold corners and tt show that floor rather
-than the devices.
+than the devices. The tt run's deck, rerun with `ngspice -b` after
+`gmin=1e-15` was added to its `.option` line, gave 0.005 nA for each stage.
