@@ -32,10 +32,7 @@ dc voutn 0.5 1.3 0.8
 let share_n = vecmin(i(vtbus) / (i(vtbus) + i(voutp) + i(voutn)))
 * A scalar passed through a string keeps only six digits, so the first
 * sweep's share is read from its own plot by name.
-let shares = vector(2)
-let shares[0] = {$plot_p}.share_p
-let shares[1] = share_n
-let tbus_share = vecmin(shares)
+let tbus_share = min({$plot_p}.share_p, share_n)
 print tbus_share
 
 * dead element, cascode off, D high, OUTP at 1.25 and 1.3 V

@@ -335,10 +335,9 @@ def test_release_limits(tmp_path, bit, inside):
 
 @pytest.mark.parametrize("element", [
     Slice(unit_p=0.0, unit_n=0.0),
-    pytest.param(Slice(unit_n=0.0), marks=pytest.mark.xfail(strict=True, reason=(
-        "test_release.sp starts its two shares as vector(2), which holds 0 and 1, so a share_n "
-        "that cannot be taken leaves a 1 and the deck prints share_p alone as tbus_share"))),
-], ids=["nothing", "nothing_with_d_low"])
+    Slice(unit_p=0.0),
+    Slice(unit_n=0.0),
+], ids=["nothing", "nothing_with_d_high", "nothing_with_d_low"])
 def test_release_without_current(tmp_path, element):
     """An element that carries nothing to TBUS on one bit or both has no share to report."""
     text = slice_bench(tmp_path, "test_release", element)
