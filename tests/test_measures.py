@@ -343,3 +343,53 @@ def test_release_without_current(tmp_path, element):
     text = slice_bench(tmp_path, "test_release", element)
 
     assert void(text, "test_release.tbus_share")
+
+
+# Driver leakage
+
+def leaking(number, low_na, high_na):
+    """A stand-in switch pair that draws low_na from VDD with D low and high_na with D high."""
+    return "\n".join([
+        f".subckt switch_pair_s{number} VDD VSS BUS D T OUTP OUTN TBUS",
+        f"Bleak VDD VSS i = v(D) > 0.9 ? {high_na}n : {low_na}n",
+        "Rbus BUS OUTP 1k",
+        ".ends",
+    ])
+
+
+LEAKS = [(0.12, 0.03), (0.03, 0.12), (-0.5, 0.2), (1.5, 2.5)]
+
+
+@pytest.mark.parametrize("swap", [False, True], ids=["as_listed", "swapped"])
+def test_leakage_figures(tmp_path, swap):
+    """Each stage's figure is the larger magnitude of its two bit values."""
+    leaks = [(high, low) if swap else (low, high) for low, high in LEAKS]
+    cells = "\n".join(leaking(number, *leak) for number, leak in enumerate(leaks, 1))
+    text = spice_run.run(tmp_path, "driver_leakage", cells)
+
+    assert not spice_run.errors(text)
+    for number, leak in enumerate(leaks, 1):
+        assert spice_run.figure(text, f"leak_s{number}_na") == pytest.approx(max(map(abs, leak)), rel=1e-6)
+
+
+@pytest.mark.parametrize("inside", [True, False], ids=["inside", "outside"])
+def test_leakage_limits(tmp_path, inside):
+    """3 nA less or more 0.1 %, with the bit low in odd stages and high in even ones."""
+    edge = 3 * (0.999 if inside else 1.001)
+    leaks = [(edge, 0.1), (0.1, edge), (edge, 0.1), (0.1, edge)]
+    cells = "\n".join(leaking(number, *leak) for number, leak in enumerate(leaks, 1))
+    text = spice_run.run(tmp_path, "driver_leakage", cells)
+
+    for number in range(1, 5):
+        found = spice_run.figure(text, f"leak_s{number}_na")
+        assert found == pytest.approx(edge, rel=1e-6)
+        assert passes(f"driver_leakage.leak_s{number}_na", found) == inside
+
+
+def test_leakage_without_a_stage(tmp_path):
+    """A missing pair stops the run, so no stage prints a figure."""
+    cells = "\n".join(leaking(number, 0.1, 0.1) for number in (1, 2, 4))
+    text = spice_run.run(tmp_path, "driver_leakage", cells)
+
+    assert spice_run.errors(text)
+    assert all(math.isnan(spice_run.figure(text, f"leak_s{number}_na")) for number in range(1, 5))
