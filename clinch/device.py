@@ -25,6 +25,7 @@ GATE_CONTACT = tech.snap(max(rule("licon.14"), rule("licon.9 + psdm.5a")) + 25)
 PAD = CONTACT + 2 * rule("licon.8a")
 PAD_LI_HEIGHT = 210
 METAL_PAD = 290
+TAP_HEIGHT = 290
 LI_MIN_HEIGHT = 360
 METAL_MIN_HEIGHT = 370
 NPC_ENCLOSURE = 100
@@ -214,7 +215,7 @@ class Row:
         return drawing
 
 
-def tap_strip(layout, name, kind, length, height=290):
+def tap_strip(layout, name, kind, length, height=TAP_HEIGHT):
     """A horizontal tap with contacts to met1. kind 'n' taps an n-well, 'p' the substrate."""
     drawing = Drawing(layout, name)
     drawing.box("tap", 0, 0, length, height)

@@ -9,12 +9,12 @@ other side.
 import klayout.db as kdb
 
 from .. import tech, wire
-from ..device import CONTACT, CONTACT_PITCH, MCON_PITCH, Drawing, contacts
+from ..device import CONTACT, CONTACT_PITCH, MCON_PITCH, TAP_HEIGHT, Drawing, contacts
 from ..netlist import Circuit
 from . import Cell
 from .unit_source import UnitSource
 
-TAP = 290
+TAP = TAP_HEIGHT
 BAND = tech.snap((tech.rule("nwell.1") - TAP) / 2 + 5)
 RING_GAP = BAND + tech.rule("diff/tap.11") + 200
 MARGIN = BAND + tech.rule("diff/tap.9") + 400

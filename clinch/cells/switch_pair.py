@@ -21,7 +21,7 @@ saturation. A plain inverter chain crossed high on the falling data edge
 import klayout.db as kdb
 
 from .. import tech, wire
-from ..device import Drawing, Row, tap_strip
+from ..device import TAP_HEIGHT, Drawing, Row, tap_strip
 from ..netlist import Circuit
 from . import Cell
 
@@ -140,7 +140,7 @@ class SwitchPair(Cell):
         top = max(placed[name]["diffusion"].top for name in PFETS)
         left, right = placed[PFETS[0]]["diffusion"].left, test["diffusion"].right
         ntap = drawing.place(tap_strip(layout, f"{self.name}_ntap", "n", right - left), left, top + TAP_GAP)
-        ptap = drawing.place(tap_strip(layout, f"{self.name}_ptap", "p", nfet_right), 0, -TAP_GAP - 290)
+        ptap = drawing.place(tap_strip(layout, f"{self.name}_ptap", "p", nfet_right), 0, -TAP_GAP - TAP_HEIGHT)
         for name, row in rows.items():
             for index, net in enumerate(row.diffusions):
                 column = placed[name][f"d{index}"]

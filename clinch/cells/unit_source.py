@@ -1,7 +1,7 @@
 """The cascoded unit current source: a pfet source under a pfet cascode."""
 
 from .. import tech
-from ..device import Drawing, Row, tap_strip
+from ..device import TAP_HEIGHT, Drawing, Row, tap_strip
 from ..netlist import Circuit
 from . import Cell
 
@@ -38,7 +38,7 @@ class UnitSource(Cell):
 
         # body tie below, joined to the source's VDD column
         length = right["diffusion"].right
-        tap = drawing.place(tap_strip(layout, f"{self.name}_tap", "n", length), 0, -TAP_GAP - 290)
+        tap = drawing.place(tap_strip(layout, f"{self.name}_tap", "n", length), 0, -TAP_GAP - TAP_HEIGHT)
         drawing.box("met1", left["d0"].left, tap["tap"].top - 10, left["d0"].right, left["d0"].bottom + 10)
 
         drawing.cover("psdm", [left["diffusion"], right["diffusion"]], tech.IMPLANT_ENCLOSURE)
