@@ -50,8 +50,8 @@ class Drawing:
         self.cell.shapes(self.layout.layer(*LAYER[layer + "_label"])).insert(kdb.Text(text, centre.x, centre.y))
         self.cell.shapes(self.layout.layer(*LAYER[layer + "_pin"])).insert(box)
 
-    def place(self, child, x, y, mirror=False):
-        transform = kdb.Trans(kdb.Trans.M0 if mirror else kdb.Trans.R0, int(x), int(y))
+    def place(self, child, x, y):
+        transform = kdb.Trans(int(x), int(y))
         self.cell.insert(kdb.CellInstArray(child.cell.cell_index(), transform))
         return {name: box.transformed(transform) for name, box in child.terminals.items()}
 
