@@ -62,9 +62,9 @@ runs ended SIGNOFF OPEN with the same items.
 
 | Cores | Command | Wall time |
 |---|---|---|
-| 8 | `time env HOME=/tmp/emptyhome .ci/run` | 28 s |
-| 2 | `time env HOME=/tmp/emptyhome taskset -c 0,1 .ci/run` | 64 s |
+| 8 | `time env HOME=/tmp/emptyhome .ci/run` | 22 s |
+| 2 | `time env HOME=/tmp/emptyhome taskset -c 0,1 .ci/run` | 69 s |
 
-On two cores the sign-off reported 53 s for the spec benches, 9 s for
-DRC, 7 s for extraction and 5 s for LVS, and its checks overlap. Pytest
-took 7 s.
+On two cores the sign-off reported 58 s for the spec benches, 9 s for
+DRC, 8 s for extraction and 6 s for LVS, and its checks overlap. Pytest
+took 7 s. An earlier run of the same script on two cores took 64 s.
