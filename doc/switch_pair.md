@@ -16,8 +16,8 @@ and their driver, and it is built for each stage as `switch_pair_s1` to
 | 4 | 1 uA | 0.42 |
 
 The plan started from 8 um for stage 1. At that width the on switch dropped
-70.8 mV at ss_cold against the 70 mV of the stack budget, so the first three
-stages were widened by a quarter. Stage 4 stays at the kit's minimum width.
+70.8 mV at ss_cold against the 70 mV of the stack budget, so stages 1 and
+2 were widened by a quarter and stage 3 by 30 %. Stage 4 stays at the kit's minimum width.
 
 ## Driver
 
