@@ -180,6 +180,7 @@ class Row:
                 groups[-1].append(index)
             else:
                 groups.append([index])
+        nitride = {"top": kdb.Box(), "bottom": kdb.Box()}
         for group in groups:
             side = self.sides[group[0]]
             first, last = lefts[group[0]], lefts[group[-1]] + l
@@ -197,18 +198,14 @@ class Row:
             drawing.box("poly", pad_left, pad_bottom, pad_right, pad_top)
             cuts = contacts(pad_left, pad_right, CONTACT, CONTACT_PITCH, rule("licon.8a"))
             for x in cuts:
-                drawing.box("licon", x, cut_bottom, x + CONTACT, cut_bottom + CONTACT)
+                nitride[side] += drawing.box("licon", x, cut_bottom, x + CONTACT, cut_bottom + CONTACT)
             metal = mcon_bar(drawing, cuts[0] - rule("li.5"), cuts[-1] + CONTACT + rule("li.5"), cut_bottom)
             for index in group:
                 drawing.terminals[f"g{index}"] = metal
+
         # one nitride cut over each side's poly contacts, so that close ones never leave a slot
-        for side in ("top", "bottom"):
-            cuts = [box for box in drawing.cell.shapes(layout.layer(*LAYER["licon"])).each()
-                    if (box.bbox().bottom > w if side == "top" else box.bbox().top < 0)]
-            if cuts:
-                whole = kdb.Box()
-                for cut in cuts:
-                    whole += cut.bbox()
+        for whole in nitride.values():
+            if not whole.empty():
                 drawing.box("npc", whole.left - NPC_ENCLOSURE, whole.bottom - NPC_ENCLOSURE,
                             whole.right + NPC_ENCLOSURE, whole.top + NPC_ENCLOSURE)
         drawing.terminals["diffusion"] = kdb.Box(0, 0, right, w)

@@ -18,8 +18,8 @@ netlist beside its GDS from the same description.
 | `make views` | copies the built netlists to `views/`, where `[[rebuilt]]` holds them equal |
 
 On a fresh machine `.ci/run` installs what the tests need (Python packages
-with pip, and make, patch and rsync from Debian where they are missing) and
-then calls `make test`. It fails when the sign-off says FAIL.
+with pip, and make from Debian where it is missing) and then calls
+`make test`. It fails when the sign-off says FAIL.
 
 ## Tools
 
