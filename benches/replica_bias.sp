@@ -8,7 +8,7 @@
 * corner, while a start above the answer puts the source in triode, where
 * vdsat means nothing and the servo runs away.
 
-Xreplica_source replica_mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=3
+Xreplica_source replica_mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=12
 Xreplica_cascode vbp vbc replica_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5
 Ibias vbp 0 1u
 Vbc vbc 0 0

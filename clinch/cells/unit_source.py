@@ -12,7 +12,7 @@ TAP_GAP = 400
 class UnitSource(Cell):
     ports = ["VDD", "VBP", "VBC", "DRAIN"]
 
-    def __init__(self, name="unit_source", source=(4000, 3000), cascode=(4000, 500)):
+    def __init__(self, name="unit_source", source=(9000, 12000), cascode=(4000, 500)):
         self.name = name
         self.source = source
         self.cascode = cascode
