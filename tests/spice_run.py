@@ -44,9 +44,16 @@ def kit_models(section="tt"):
     return lines
 
 
-def run(folder, bench, cells, models=False):
-    """Run benches/BENCH.sp with the given cells and return ngspice's output, stderr included."""
+def run(folder, bench, cells, models=False, changes=()):
+    """Run benches/BENCH.sp with the given cells and return ngspice's output, stderr included.
+
+    changes are (old, new) pairs of deck text, each of which must occur.
+    """
     title, rest = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)
+    for old, new in changes:
+        if old not in rest:
+            raise ValueError(f"benches/{bench}.sp holds no {old!r}")
+        rest = rest.replace(old, new)
     header = (kit_models() if models else []) + [".param vdd=1.8", ".temp 27"]
     deck = Path(folder, f"{bench}.sp")
     deck.write_text("\n".join([title, *header, cells, rest]))
