@@ -4,61 +4,165 @@
 
 ## Design choice
 
-The unit source is a pfet_01v8 of W = 4 um and L = 3 um under the W = 4 um, L = 0.5 um cascode. It is the smallest gate area in the sweep whose unit mismatch sigma_u is at most 2.1 % at tt with no higher saturation voltage than the 3 x 3 um starting point, so the source takes no more headroom than in the compliance budget of design review B4.
+The unit source is a pfet_01v8 of W = 9 um and L = 12 um, 108 um² of gate, under the W = 4 um, L = 0.5 um cascode. It is the smallest gate area in the sweep whose predicted three-sigma spread of ratio_34 is at most 0.8 % at ff_cold, with the source 100 mV above its saturation voltage and the stack at OUTP = 1.3 V closing at 0.45 V or less at every corner. The other 0.2 % of the 1 % weight rows is left to the systematic error of the layout.
 
-At tt sigma_u is 2.08 % (tt_ws4_ls3), and a stage-1 element of 64 units lands near 0.26 % against its 0.5 % limit. At ff -40 C gm/Id rises to 13.6 /V, sigma_u is 2.45 % (ff_cold_ws4_ls3) and the element lands near 0.31 %.
+At ff_cold sigma_u is 0.653 % (ff_cold_w9_l12), so ratio_34 is predicted to spread by 0.77 % and ratio_23 by 0.39 % at three sigma. The stack is largest at ss_hot, 0.434 V (corners_w9_l12). Within the 95 % interval of sigma_u, 0.61 to 0.70 %, the spread lies between 0.73 and 0.83 %, so the choice rests on the point estimate. At tt sigma_u is 0.566 % (tt_w9_l12), and a stage-1 element of 64 units lands near 0.071 % against its 0.5 % limit.
 
-The 3 x 3 um start reads 2.16 % at tt (tt_ws3_ls3), above the target. The chosen size has 1.33 times its gate area, and the gate load on VBP and the wake time constant grow in the same proportion. With 450 degrees of freedom the sweep does not separate the two sizes (2.03 to 2.31 % against 1.95 to 2.22 %), so the choice rests on the point estimates.
+The first unit, 4 x 3 um, reads sigma_u of 2.45 % at ff_cold (ff_cold_w4_l3), a predicted ratio_34 spread of 2.91 %. The chosen unit has 9.0 times its gate area and 9.3 times its gate load on VBP, 571 fF against 61 fF at tt.
 
-Smaller sizes reach the target only with a higher saturation voltage, such as 2 x 4 um at 1.72 % and 0.220 V, and were left out for the headroom.
+At W/L = 4/3 the smallest size within 0.8 % is 16 x 12 um (192 um², gm/Id 11.5 /V at tt), whose stack reaches 0.391 V at ss_hot, which closes. At W/L = 3/4 the smallest size within 0.8 % is the chosen unit (108 um², gm/Id 9.2 /V at tt), whose stack reaches 0.434 V at ss_hot, which closes. At W/L = 1/2 the smallest size within 0.8 % is 6.25 x 12.5 um (78.12 um², gm/Id 7.7 /V at tt), whose stack reaches 0.475 V at ss_hot, which misses the limit. A lower gm/Id buys matching for less gate area and gate load, and it is bounded by the stack.
 
 ## Bench
 
 benches/unit_sizing.sp places 16 identical units (source and cascode) side by side on one VBP from a replica that is diode-connected through its own cascode and fed by an ideal 1 uA sink. All units share one VBC, and each drain is held at 0.9 V. A control loop sets VBC so that the replica source sits 100 mV above its saturation voltage, and the generator stops if any run ends more than 1 mV away from that margin. Each unit's current is printed over the mean of the units in its run, so the common bias error drops out. sigma_u is the spread about each run's mean pooled over 30 samples and 16 units, with 450 degrees of freedom.
 
-The runs use the kit's mismatch models with signoff's fixed seeds 1 to 30. Both corners use the same seeds, so the ff_cold figures show the same draws at another gm/Id.
+The gate load is read at 100 kHz from a copy of VBP that drives the gate of one unit through its own AC source, so it holds the source's gate capacitance as the unit is biased, with the cascode's source node free. The drawn cell has a probe of the same kind. The four switch pairs of the design are fed their element currents (64, 16, 4 and 1 uA) with OUTP at 1.3 V and D high. The stack is the source's source-drain voltage, the cascode's saturation voltage and the largest of the four switch drops. At 0.45 V or less the cascode keeps at least 50 mV above saturation at OUTP = 1.3 V.
+
+The mismatch runs use the schematics and the kit's mismatch models with signoff's fixed seeds 1 to 30 at tt, ss_cold, ff_cold. Every size and corner uses the same seeds, so the sizes differ by their gate area and gm/Id and not by their draws. The headroom runs are nominal, at all five corners, on the extracted switch pairs and the extracted cell.
 
 ## Results
 
-gm/Id, vdsat and sigma_u at tt come from the tt run named in the row, and sigma_u at ff_cold from its ff_cold run. gm/Id and vdsat are the replica source's, averaged over the samples. The interval is the 95 % confidence interval of the pooled sigma.
+The ratio spreads are three times sigma_u times sqrt(1/32 + 1/8) for ratio_34 and sqrt(1/128 + 1/32) for ratio_23, at ff_cold. In the Runs column CORNER stands for each of tt, ss_cold, ff_cold.
 
-| W_s (um) | L_s (um) | Gate area (um²) | gm/Id at tt (/V) | vdsat at tt (V) | sigma_u at tt (%) | 95 % interval (%) | sigma_u at ff_cold (%) | Runs |
-|---|---|---|---|---|---|---|---|---|
-| 2 | 2 | 4 | 10.2 | 0.165 | 3.20 | 3.01 to 3.43 | 3.79 | tt_ws2_ls2, ff_cold_ws2_ls2 |
-| 2 | 3 | 6 | 8.7 | 0.194 | 2.24 | 2.11 to 2.40 | 2.60 | tt_ws2_ls3, ff_cold_ws2_ls3 |
-| 3 | 2 | 6 | 11.8 | 0.139 | 3.02 | 2.83 to 3.23 | 3.61 | tt_ws3_ls2, ff_cold_ws3_ls2 |
-| 2 | 4 | 8 | 7.6 | 0.220 | 1.72 | 1.62 to 1.84 | 1.97 | tt_ws2_ls4, ff_cold_ws2_ls4 |
-| 4 | 2 | 8 | 13.0 | 0.122 | 2.87 | 2.69 to 3.07 | 3.44 | tt_ws4_ls2, ff_cold_ws4_ls2 |
-| 3 | 3 | 9 | 10.2 | 0.162 | 2.16 | 2.03 to 2.31 | 2.53 | tt_ws3_ls3, ff_cold_ws3_ls3 |
-| 3 | 4 | 12 | 9.1 | 0.182 | 1.68 | 1.57 to 1.79 | 1.93 | tt_ws3_ls4, ff_cold_ws3_ls4 |
-| 4 (chosen) | 3 | 12 | 11.4 | 0.142 | 2.08 | 1.95 to 2.22 | 2.45 | tt_ws4_ls3, ff_cold_ws4_ls3 |
-| 4 | 4 | 16 | 10.3 | 0.159 | 1.63 | 1.53 to 1.75 | 1.90 | tt_ws4_ls4, ff_cold_ws4_ls4 |
+| W (um) | L (um) | W/L | Gate area (um²) | sigma_u at tt (%) | at ss_cold (%) | at ff_cold (%) | 95 % interval at ff_cold (%) | ratio_34 spread (%) | ratio_23 spread (%) | Runs |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 4 | 3 | 4/3 | 12 | 2.08 | 2.42 | 2.45 | 2.30 to 2.63 | 2.91 | 1.46 | CORNER_w4_l3 |
+| 6 | 4.5 | 4/3 | 27 | 1.40 | 1.63 | 1.65 | 1.54 to 1.76 | 1.95 | 0.98 | CORNER_w6_l4.5 |
+| 8 | 6 | 4/3 | 48 | 1.05 | 1.23 | 1.23 | 1.16 to 1.32 | 1.46 | 0.73 | CORNER_w8_l6 |
+| 10 | 7.5 | 4/3 | 75 | 0.84 | 0.98 | 0.99 | 0.93 to 1.05 | 1.17 | 0.58 | CORNER_w10_l7.5 |
+| 11 | 8.25 | 4/3 | 90.75 | 0.76 | 0.89 | 0.90 | 0.84 to 0.96 | 1.06 | 0.53 | CORNER_w11_l8.25 |
+| 12 | 9 | 4/3 | 108 | 0.70 | 0.82 | 0.82 | 0.77 to 0.88 | 0.97 | 0.49 | CORNER_w12_l9 |
+| 13 | 9.75 | 4/3 | 126.75 | 0.65 | 0.76 | 0.76 | 0.71 to 0.81 | 0.90 | 0.45 | CORNER_w13_l9.75 |
+| 14 | 10.5 | 4/3 | 147 | 0.60 | 0.70 | 0.70 | 0.66 to 0.75 | 0.84 | 0.42 | CORNER_w14_l10.5 |
+| 16 | 12 | 4/3 | 192 | 0.53 | 0.62 | 0.62 | 0.58 to 0.66 | 0.73 | 0.37 | CORNER_w16_l12 |
+| 18 | 13.5 | 4/3 | 243 | 0.47 | 0.55 | 0.55 | 0.52 to 0.59 | 0.65 | 0.33 | CORNER_w18_l13.5 |
+| 3 | 4 | 3/4 | 12 | 1.68 | 1.90 | 1.93 | 1.82 to 2.07 | 2.29 | 1.15 | CORNER_w3_l4 |
+| 4.5 | 6 | 3/4 | 27 | 1.12 | 1.28 | 1.30 | 1.22 to 1.39 | 1.54 | 0.77 | CORNER_w4.5_l6 |
+| 6 | 8 | 3/4 | 48 | 0.85 | 0.97 | 0.98 | 0.92 to 1.04 | 1.16 | 0.58 | CORNER_w6_l8 |
+| 7.5 | 10 | 3/4 | 75 | 0.68 | 0.78 | 0.78 | 0.74 to 0.84 | 0.93 | 0.46 | CORNER_w7.5_l10 |
+| 8.25 | 11 | 3/4 | 90.75 | 0.62 | 0.71 | 0.71 | 0.67 to 0.76 | 0.84 | 0.42 | CORNER_w8.25_l11 |
+| 9 (chosen) | 12 | 3/4 | 108 | 0.57 | 0.65 | 0.65 | 0.61 to 0.70 | 0.77 | 0.39 | CORNER_w9_l12 |
+| 9.75 | 13 | 3/4 | 126.75 | 0.52 | 0.60 | 0.60 | 0.57 to 0.65 | 0.72 | 0.36 | CORNER_w9.75_l13 |
+| 10.5 | 14 | 3/4 | 147 | 0.49 | 0.56 | 0.56 | 0.53 to 0.60 | 0.66 | 0.33 | CORNER_w10.5_l14 |
+| 12 | 16 | 3/4 | 192 | 0.43 | 0.49 | 0.49 | 0.46 to 0.53 | 0.58 | 0.29 | CORNER_w12_l16 |
+| 13.5 | 18 | 3/4 | 243 | 0.38 | 0.44 | 0.44 | 0.41 to 0.47 | 0.52 | 0.26 | CORNER_w13.5_l18 |
+| 2.5 | 5 | 1/2 | 12.5 | 1.38 | 1.55 | 1.58 | 1.49 to 1.70 | 1.88 | 0.94 | CORNER_w2.5_l5 |
+| 3.75 | 7.5 | 1/2 | 28.12 | 0.93 | 1.04 | 1.06 | 0.99 to 1.13 | 1.25 | 0.63 | CORNER_w3.75_l7.5 |
+| 5 | 10 | 1/2 | 50 | 0.70 | 0.79 | 0.80 | 0.75 to 0.85 | 0.94 | 0.47 | CORNER_w5_l10 |
+| 6.25 | 12.5 | 1/2 | 78.12 | 0.56 | 0.63 | 0.64 | 0.60 to 0.68 | 0.76 | 0.38 | CORNER_w6.25_l12.5 |
+| 6.875 | 13.75 | 1/2 | 94.53 | 0.51 | 0.58 | 0.58 | 0.55 to 0.62 | 0.69 | 0.35 | CORNER_w6.875_l13.75 |
+| 7.5 | 15 | 1/2 | 112.5 | 0.47 | 0.53 | 0.53 | 0.50 to 0.57 | 0.63 | 0.32 | CORNER_w7.5_l15 |
+| 8.125 | 16.25 | 1/2 | 132.03 | 0.43 | 0.49 | 0.49 | 0.46 to 0.53 | 0.59 | 0.29 | CORNER_w8.125_l16.25 |
+| 8.75 | 17.5 | 1/2 | 153.12 | 0.40 | 0.46 | 0.46 | 0.43 to 0.49 | 0.54 | 0.27 | CORNER_w8.75_l17.5 |
+| 10 | 20 | 1/2 | 200 | 0.35 | 0.40 | 0.40 | 0.38 to 0.43 | 0.48 | 0.24 | CORNER_w10_l20 |
 
-The Pelgrom estimate sigma_u ~ (gm/Id) x A_VT / sqrt(W L) with A_VT = 6 mV um gives 1.98 % at tt for the chosen size, and the simulated figures are 1.04 to 1.06 times the estimate over all sizes and both corners.
+gm/Id and vdsat are the replica source's, averaged over the samples for gm/Id and nominal for vdsat. The gate load is that of one kit unit at tt, nominal. The stack is the largest of the five corners.
 
-In the tt runs of the chosen size, the drawn cell's own netlist (unit_source from clinch) sits on the same bias and carries 1.002 of the units' mean current, with a spread of 2.44 % over the samples, as a unit of the swept size would.
+| W (um) | L (um) | gm/Id at tt (/V) | at ff_cold (/V) | vdsat at tt (V) | largest vdsat (V) | Gate load at tt (fF) | Stack (V) | at | Run |
+|---|---|---|---|---|---|---|---|---|---|
+| 4 | 3 | 11.4 | 13.6 | 0.142 | 0.158 (ss_hot) | 61 | 0.396 | ss_hot | corners_w4_l3 |
+| 6 | 4.5 | 11.5 | 13.6 | 0.140 | 0.155 (ss_hot) | 137 | 0.393 | ss_hot | corners_w6_l4.5 |
+| 8 | 6 | 11.5 | 13.6 | 0.139 | 0.154 (ss_hot) | 244 | 0.392 | ss_hot | corners_w8_l6 |
+| 10 | 7.5 | 11.5 | 13.5 | 0.138 | 0.154 (ss_hot) | 382 | 0.391 | ss_hot | corners_w10_l7.5 |
+| 11 | 8.25 | 11.5 | 13.5 | 0.138 | 0.154 (ss_hot) | 462 | 0.391 | ss_hot | corners_w11_l8.25 |
+| 12 | 9 | 11.5 | 13.5 | 0.138 | 0.153 (ss_hot) | 549 | 0.391 | ss_hot | corners_w12_l9 |
+| 13 | 9.75 | 11.5 | 13.5 | 0.138 | 0.153 (ss_hot) | 644 | 0.391 | ss_hot | corners_w13_l9.75 |
+| 14 | 10.5 | 11.5 | 13.5 | 0.138 | 0.153 (ss_hot) | 746 | 0.391 | ss_hot | corners_w14_l10.5 |
+| 16 | 12 | 11.5 | 13.5 | 0.138 | 0.153 (ss_hot) | 974 | 0.391 | ss_hot | corners_w16_l12 |
+| 18 | 13.5 | 11.5 | 13.5 | 0.138 | 0.153 (ss_hot) | 1232 | 0.391 | ss_hot | corners_w18_l13.5 |
+| 3 | 4 | 9.1 | 10.6 | 0.182 | 0.201 (ss_hot) | 64 | 0.439 | ss_hot | corners_w3_l4 |
+| 4.5 | 6 | 9.2 | 10.7 | 0.180 | 0.200 (ss_hot) | 142 | 0.438 | ss_hot | corners_w4.5_l6 |
+| 6 | 8 | 9.2 | 10.7 | 0.178 | 0.198 (ss_hot) | 254 | 0.436 | ss_hot | corners_w6_l8 |
+| 7.5 | 10 | 9.2 | 10.7 | 0.177 | 0.196 (ss_hot) | 397 | 0.435 | ss_hot | corners_w7.5_l10 |
+| 8.25 | 11 | 9.2 | 10.7 | 0.177 | 0.196 (ss_hot) | 480 | 0.434 | ss_hot | corners_w8.25_l11 |
+| 9 (chosen) | 12 | 9.2 | 10.7 | 0.177 | 0.196 (ss_hot) | 571 | 0.434 | ss_hot | corners_w9_l12 |
+| 9.75 | 13 | 9.2 | 10.7 | 0.177 | 0.196 (ss_hot) | 669 | 0.434 | ss_hot | corners_w9.75_l13 |
+| 10.5 | 14 | 9.2 | 10.7 | 0.177 | 0.196 (ss_hot) | 776 | 0.434 | ss_hot | corners_w10.5_l14 |
+| 12 | 16 | 9.2 | 10.7 | 0.177 | 0.196 (ss_hot) | 1013 | 0.434 | ss_hot | corners_w12_l16 |
+| 13.5 | 18 | 9.2 | 10.7 | 0.177 | 0.196 (ss_hot) | 1281 | 0.434 | ss_hot | corners_w13.5_l18 |
+| 2.5 | 5 | 7.6 | 8.8 | 0.219 | 0.243 (ss_hot) | 68 | 0.481 | ss_hot | corners_w2.5_l5 |
+| 3.75 | 7.5 | 7.6 | 8.8 | 0.218 | 0.240 (ss_hot) | 151 | 0.479 | ss_hot | corners_w3.75_l7.5 |
+| 5 | 10 | 7.7 | 8.8 | 0.216 | 0.238 (ss_hot) | 270 | 0.476 | ss_hot | corners_w5_l10 |
+| 6.25 | 12.5 | 7.7 | 8.9 | 0.214 | 0.236 (ss_hot) | 422 | 0.475 | ss_hot | corners_w6.25_l12.5 |
+| 6.875 | 13.75 | 7.7 | 8.9 | 0.213 | 0.236 (ss_hot) | 512 | 0.474 | ss_hot | corners_w6.875_l13.75 |
+| 7.5 | 15 | 7.7 | 8.9 | 0.213 | 0.235 (ss_hot) | 609 | 0.474 | ss_hot | corners_w7.5_l15 |
+| 8.125 | 16.25 | 7.7 | 8.9 | 0.213 | 0.235 (ss_hot) | 714 | 0.474 | ss_hot | corners_w8.125_l16.25 |
+| 8.75 | 17.5 | 7.7 | 8.9 | 0.213 | 0.235 (ss_hot) | 828 | 0.473 | ss_hot | corners_w8.75_l17.5 |
+| 10 | 20 | 7.7 | 8.9 | 0.213 | 0.235 (ss_hot) | 1081 | 0.473 | ss_hot | corners_w10_l20 |
+
+In the tt runs of the chosen size, the drawn cell's own netlist sits on the same bias and carries 1.0004 of the units' mean current, with a spread of 0.67 % over the samples, as a unit of the swept size would.
+
+## Second simulation of the ratio
+
+benches/unit_group.sp places 32 stage-3 units and 8 stage-4 units of the drawn cell on the replica bias of the element benches (benches/replica_bias.sp), drains at 0.9 V, and prints the mean stage-3 element current over the mean stage-4 element current. Over 30 samples at ff_cold (group_ff_cold) ratio_34 averages 4.0021 and spreads by 0.75 % at three sigma, against 0.77 % predicted from sigma_u. The two differ by 3 %, within the 20 % asked of the check. A sigma from 30 samples has a standard error of about 13 %.
+
+## Hand check against Pelgrom
+
+The Pelgrom estimate sigma_u = (gm/Id) A_VT / sqrt(W L) with A_VT = 6 mV um and the replica's measured gm/Id is set beside the sweep for the chosen size.
+
+| Corner | gm/Id (/V) | Estimate (%) | sigma_u (%) | Ratio |
+|---|---|---|---|---|
+| tt | 9.21 | 0.532 | 0.566 | 1.066 |
+| ss_cold | 10.62 | 0.613 | 0.649 | 1.059 |
+| ff_cold | 10.69 | 0.617 | 0.653 | 1.058 |
+
+The sweep lands at 1.06 to 1.07 times the estimate for the chosen size, within the 15 % asked of the check, and at 1.05 to 1.08 times over all sizes and corners. The ratio grows as gm/Id falls, where the mismatch of the current factor adds to that of the threshold.
+
+## What follows for the bias
+
+The wake stand-in (benches/wake_standin.sp) lumps the 680 units of the chosen size on the kit's models, with their drains at 0.9 V, a master diode of N units fed N uA once PD falls, VBC pulled down from VDD at 40 uA to the value that puts the sources 100 mV above saturation, and a replica of five unit devices in series at 0.2 uA that holds VBP in power-down. The drawn cell sits on the same bias as the reference unit. The wake is the time from PD falling to the last moment the array current leaves 0.1 % of its operating point, taken from an operating point with PD low. A master is sought that recovers the kick within 1.5 us at every corner, which leaves the rest of the 2 us wake row to the real bias circuit.
+
+| Figure | Value | Run |
+|---|---|---|
+| VBP capacitance of 713 gates of the extracted unit | 411 pF at tt, 429 pF at ss_cold | corners_w9_l12 |
+| VBP capacitance of the 1041 gates with that master | 599 pF at tt, 626 pF at ss_cold | corners_w9_l12 |
+| Kick on VBP as the cascodes turn on | 123 to 126 mV | wake_w9_l12_n360 |
+| Peak array current during the wake | 2.16 to 2.56 mA | wake_w9_l12_n360 |
+| Master that wakes within 1.5 us at every corner | 360 units | wake_w9_l12_n180 to _n480 |
+| Master gm | 2.98 to 3.85 mS | wake_w9_l12_n360 |
+| VBP time constant, capacitance over master gm | 162 to 195 ns | corners_w9_l12, wake_w9_l12_n360 |
+| Wake of the stand-in with that master | 1.21 to 1.36 us | wake_w9_l12_n360 |
+| VBP held in power-down against its operating value | -5.4 to -2.0 mV | wake_w9_l12_n360 |
+| Active current of the array and bias | 1084 uA | |
+| Area of the unit grid | 0.139 mm² | |
+
+The active current is the array's 680 uA, the master's 360 uA, the VBC branch at its 40 uA of wake-up and the 4 uA reference. The area is 31 by 30 unit cells, the 680 units and the reference on the nearest square grid inside 2 rings of dummies, at the 149.3 um² outline of the drawn cell. The master's 360 cells add 0.054 mm². The switch row, the routing channels and the rings are not counted.
+
+Smaller masters (180, 240, 300 units) miss the 1.5 us at one corner or more. The wake takes 7.0 to 7.5 time constants of VBP from PD falling, where the capacitance holds the gates of the array, the reference unit and the master. Design review R6 counts about seven for recovering about 90 % of the current. A buffer that drives VBP during wake-up, or a charge that cancels the kick, may cost less than this master, and the bias cell is chosen between them by simulation.
+
+Per corner, with the chosen master:
+
+| Corner | VBP load with the master (pF) | Kick (mV) | Peak (mA) | Master gm (mS) | Time constant (ns) | Wake (us) | Held VBP (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 599 | 124.5 | 2.32 | 3.32 | 181 | 1.298 | -3.7 |
+| ss_cold | 626 | 125.5 | 2.56 | 3.82 | 164 | 1.226 | -5.4 |
+| ss_hot | 579 | 125.9 | 2.18 | 2.98 | 195 | 1.360 | -2.6 |
+| ff_cold | 626 | 123.3 | 2.54 | 3.85 | 162 | 1.213 | -4.9 |
+| ff_hot | 579 | 123.7 | 2.16 | 3.00 | 193 | 1.346 | -2.0 |
+
+The long-channel estimate of the gate load, two thirds of the oxide capacitance of 4.23 nm over 108 um², is 588 fF, against 571 fF read from a kit unit and 576 fF from the extracted cell at tt. The cell's wiring adds the difference between the last two.
+
+### Against design review R6
+
+The stand-in was run on R6's cases at its corners. R6 gives one range over tt, ss and ff.
+
+| Unit | Master | Wake at tt, ss_cold, ff_cold (us) | R6 (us) | Kick (mV) | Run |
+|---|---|---|---|---|---|
+| 4 x 3 um | 32 | 0.96, 0.90, 0.88 | 0.93 to 1.03 | 109 to 112 | wake_w4_l3_n32 |
+| 15 x 11.25 um | 180 | 2.41, 2.23, 2.22 | 2.38 to 2.58 | 78 to 81 | wake_w15_l11.25_n180 |
+| 15 x 11.25 um | 360 | 1.51, 1.41, 1.40 | 1.47 to 1.62 | 91 to 92 | wake_w15_l11.25_n360 |
+
+Of the 9 wakes, 3 lie inside R6's ranges and the others within 7 % of them, and the kicks come to 78 to 112 mV against R6's 80 to 110 mV. The two stand-ins share the array, master, VBC current and replica, and R6 does not give its VBC drive in full, so the comparison is meant to catch a factor of two or a wrong sense, not to agree exactly.
+
+With the chosen unit the kick, 123 to 126 mV, is larger than the 80 to 110 mV that R6 read on units of gm/Id 11.4 /V and above, so the bias cell's bench must carry the stand-in's kick and not R6's.
 
 ## Runs
 
-The generator first runs `python3 -m clinch.build` for the schematic of unit_source, then each command below from the project's root.
+The generator first runs `python3 -m clinch.build`, then these commands from the project's root. A run's label is the last part of its folder. The commands are shown for the chosen size at one corner, and the other mismatch and headroom runs differ only in the corner, ws, ls and the folder.
 
-| Run | Command |
+| Runs | Command |
 |---|---|
-| tt_ws2_ls2 | `signoff sim signoff/dac.toml unit_sizing --schematic --corner tt --samples 30 --at ws=2 --at ls=2 -j 2 --out build/unit_sizing/tt_ws2_ls2` |
-| ff_cold_ws2_ls2 | `signoff sim signoff/dac.toml unit_sizing --schematic --corner ff_cold --samples 30 --at ws=2 --at ls=2 -j 2 --out build/unit_sizing/ff_cold_ws2_ls2` |
-| tt_ws2_ls3 | `signoff sim signoff/dac.toml unit_sizing --schematic --corner tt --samples 30 --at ws=2 --at ls=3 -j 2 --out build/unit_sizing/tt_ws2_ls3` |
-| ff_cold_ws2_ls3 | `signoff sim signoff/dac.toml unit_sizing --schematic --corner ff_cold --samples 30 --at ws=2 --at ls=3 -j 2 --out build/unit_sizing/ff_cold_ws2_ls3` |
-| tt_ws2_ls4 | `signoff sim signoff/dac.toml unit_sizing --schematic --corner tt --samples 30 --at ws=2 --at ls=4 -j 2 --out build/unit_sizing/tt_ws2_ls4` |
-| ff_cold_ws2_ls4 | `signoff sim signoff/dac.toml unit_sizing --schematic --corner ff_cold --samples 30 --at ws=2 --at ls=4 -j 2 --out build/unit_sizing/ff_cold_ws2_ls4` |
-| tt_ws3_ls2 | `signoff sim signoff/dac.toml unit_sizing --schematic --corner tt --samples 30 --at ws=3 --at ls=2 -j 2 --out build/unit_sizing/tt_ws3_ls2` |
-| ff_cold_ws3_ls2 | `signoff sim signoff/dac.toml unit_sizing --schematic --corner ff_cold --samples 30 --at ws=3 --at ls=2 -j 2 --out build/unit_sizing/ff_cold_ws3_ls2` |
-| tt_ws3_ls3 | `signoff sim signoff/dac.toml unit_sizing --schematic --corner tt --samples 30 --at ws=3 --at ls=3 -j 2 --out build/unit_sizing/tt_ws3_ls3` |
-| ff_cold_ws3_ls3 | `signoff sim signoff/dac.toml unit_sizing --schematic --corner ff_cold --samples 30 --at ws=3 --at ls=3 -j 2 --out build/unit_sizing/ff_cold_ws3_ls3` |
-| tt_ws3_ls4 | `signoff sim signoff/dac.toml unit_sizing --schematic --corner tt --samples 30 --at ws=3 --at ls=4 -j 2 --out build/unit_sizing/tt_ws3_ls4` |
-| ff_cold_ws3_ls4 | `signoff sim signoff/dac.toml unit_sizing --schematic --corner ff_cold --samples 30 --at ws=3 --at ls=4 -j 2 --out build/unit_sizing/ff_cold_ws3_ls4` |
-| tt_ws4_ls2 | `signoff sim signoff/dac.toml unit_sizing --schematic --corner tt --samples 30 --at ws=4 --at ls=2 -j 2 --out build/unit_sizing/tt_ws4_ls2` |
-| ff_cold_ws4_ls2 | `signoff sim signoff/dac.toml unit_sizing --schematic --corner ff_cold --samples 30 --at ws=4 --at ls=2 -j 2 --out build/unit_sizing/ff_cold_ws4_ls2` |
-| tt_ws4_ls3 | `signoff sim signoff/dac.toml unit_sizing --schematic --corner tt --samples 30 --at ws=4 --at ls=3 -j 2 --out build/unit_sizing/tt_ws4_ls3` |
-| ff_cold_ws4_ls3 | `signoff sim signoff/dac.toml unit_sizing --schematic --corner ff_cold --samples 30 --at ws=4 --at ls=3 -j 2 --out build/unit_sizing/ff_cold_ws4_ls3` |
-| tt_ws4_ls4 | `signoff sim signoff/dac.toml unit_sizing --schematic --corner tt --samples 30 --at ws=4 --at ls=4 -j 2 --out build/unit_sizing/tt_ws4_ls4` |
-| ff_cold_ws4_ls4 | `signoff sim signoff/dac.toml unit_sizing --schematic --corner ff_cold --samples 30 --at ws=4 --at ls=4 -j 2 --out build/unit_sizing/ff_cold_ws4_ls4` |
+| ff_cold_w9_l12 | `signoff sim signoff/dac.toml unit_sizing --schematic --corner ff_cold --samples 30 --at ws=9 --at ls=12 -j 2 --out build/unit_sizing/ff_cold_w9_l12` |
+| corners_w9_l12 | `signoff sim signoff/dac.toml unit_sizing --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at ws=9 --at ls=12 -j 2 --out build/unit_sizing/corners_w9_l12` |
+| group_ff_cold | `signoff sim signoff/dac.toml unit_group --schematic --corner ff_cold --samples 30 -j 2 --out build/unit_sizing/group_ff_cold` |
+| wake_w9_l12_n360 | `signoff sim signoff/dac.toml wake_standin --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at ws=9 --at ls=12 --at nmaster=360 -j 2 --out build/unit_sizing/wake_w9_l12_n360` |
