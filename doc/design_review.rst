@@ -1,11 +1,12 @@
 Design review
 =============
 
-This is the project's copy of the findings of the review of the plan,
-with the cases of the second review added as R1 and R2. Each row gives the
-failing case, its severity, the fix that the design carries, and the test,
-bench or run that covers it. A finding whose part is not built yet names
-the row of ``signoff/pending`` that keeps it open.
+This is the project's copy of the findings of the review of the plan and
+of the later rounds, numbered as in the architecture's design review. Each
+row gives the failing case, its severity, the fix that the design carries,
+and the test, bench or run that covers it. A finding whose part is not
+built yet names the row of ``signoff/pending`` that keeps it open, or says
+plainly that no row does.
 
 Ordinary operation
 ------------------
@@ -68,9 +69,9 @@ Budgets
      - As O2, 0.44 to 1.68 % absolute, 0.51 % at -40 C.
      - high
      - As O2.
-     - The unit is sized from a 30-sample sweep at tt and ff -40 C
-       (``benches/unit_sizing.py``, ``doc/unit_sizing.md``). The stage-1
-       rows are not built yet: ``dac:spec:s1_sigma_e0*`` to ``e7``.
+     - The unit is sized from a 30-sample sweep at tt, ss -40 C and
+       ff -40 C (``benches/unit_sizing.py``, ``doc/unit_sizing.md``). The
+       stage-1 rows are not built yet: ``dac:spec:s1_sigma_e0*`` to ``e7``.
    * - B2
      - 32 drivers with short pfets leak 1.3 uA at ff 85 C.
      - high
@@ -94,8 +95,9 @@ Budgets
      - Source biased 100 mV above saturation.
      - Unit level: rows ``slice_change_p`` and ``slice_change_n`` of
        ``benches/slice_compliance.sp`` on the extracted ``element_slice`` at
-       five corners, 0.067 % at ff_hot (``doc/element_slice.md``). The
-       array's compliance bench is not built yet: ``dac:spec:fs_change*``.
+       five corners, 0.057 % at ff_hot with the unit of W = 9 um and
+       L = 12 um (``doc/element_slice.md``). The array's compliance bench
+       is not built yet: ``dac:spec:fs_change*``.
    * - B5
      - CI does not close with margin on two cores.
      - medium
@@ -127,8 +129,8 @@ Limits, errors and mode changes
        never see it.
      - high
      - Stage-1 rows at tt, ss -40 C and ff -40 C.
-     - The unit sizing sweep runs tt and ff_cold. The rows are not built
-       yet: ``dac:spec:s1_sigma_e0*`` to ``e7``.
+     - The unit sizing sweep runs tt, ss_cold and ff_cold. The rows are
+       not built yet: ``dac:spec:s1_sigma_e0*`` to ``e7``.
    * - L3
      - Wake at ss -40 C with a 4 uA VBC branch takes 2.2 us.
      - medium
@@ -152,8 +154,8 @@ Limits, errors and mode changes
      - Membership traced from each unit's drain through the layout.
      - Not built yet: ``clinch:check:placement``.
 
-Second review
--------------
+Second round: the first cells
+-----------------------------
 
 .. list-table::
    :header-rows: 1
@@ -164,7 +166,7 @@ Second review
      - Severity
      - Fix
      - Covered by
-   * - R1
+   * - P1
      - A driver of two inverters keeps an output switch on while the
        element is under test. A good element loses current to its output,
        and a dead one is fed back from OUTP into the test bus and passes.
@@ -174,11 +176,95 @@ Second review
      - Rows ``tbus_share`` and ``tbus_dead`` of ``benches/test_release.sp``
        on the extracted ``element_slice`` at five corners
        (``doc/element_slice.md``).
-   * - R2
+   * - P2
      - Settling and wake bands taken from v(OUTP) over the 0.5 V
        termination are 1.67 times too wide.
      - medium
      - Both bands are taken from the full-scale swing above the 0.5 V
        termination, 0.37 mV for settling and 0.75 mV for wake.
      - Not built yet: ``dac:spec:settling*`` and ``dac:spec:wake*``, whose
-       pending rows carry the rule.
+       locked row texts carry the rule.
+   * - R1
+     - On the falling edge of T the test switch turns off before an output
+       gate has fallen, and the element current has nowhere to go for
+       about 1 ns.
+     - medium
+     - The test switch turns off only after one output gate has fallen,
+       and the output gates rise only after the test switch is on.
+     - Not built yet. No bench toggles T, and no pending row holds the
+       T-edge rows, because the locked list has none to narrow.
+   * - R2
+     - The 680-unit array at schematic level takes about 80 CPU-minutes of
+       Monte Carlo with the default solver.
+     - medium
+     - ``[spice] options = "klu"``, and fewer operating points per sample
+       where the extracted array does not fit.
+     - Not built yet: ``clinch:block:dac_array``.
+
+Third round: the benches of the binding rows
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3
+     - The weight rows ran without mismatch. With the first unit ratio_34
+       scatters by 0.82 % at tt and 0.97 % at ff -40 C, so a quarter of
+       all dies leave 4.00 +/- 1 %.
+     - high
+     - Locked rows ``ratio_mc_12``, ``ratio_mc_23`` and ``ratio_mc_34`` at
+       three sigma, and the unit sized again for them.
+     - The unit sizing study (``benches/unit_sizing.py``,
+       ``doc/unit_sizing.md``) chooses the unit of W = 9 um and L = 12 um
+       by the predicted spread of ratio_34 at ff_cold, and a group of 32
+       stage-3 and 8 stage-4 drawn units (``benches/unit_group.sp``) checks
+       the prediction. The rows themselves are not built yet:
+       ``dac:spec:ratio_mc_12*``, ``dac:spec:ratio_mc_23*`` and
+       ``dac:spec:ratio_mc_34*``.
+   * - R4
+     - A systematic error of one stage-1 element, such as a supply drop
+       at its units, does not show in a sigma over samples.
+     - medium
+     - The weights bench prints the largest deviation of a stage-1
+       element from the stage-1 mean, held to 0.25 % by our own row.
+     - Not built yet. The weights bench and its ``s1_dev`` row come with
+       the array: ``clinch:block:dac_array`` and ``dac:spec:ratio_12*``.
+   * - R5
+     - A transient bench that takes its final value from its own trace
+       hides a slow tail or a start-up boost.
+     - medium
+     - Each final value is the operating point of the settled state, and
+       the wake run lasts past every timer of the bias.
+     - Not built yet: ``dac:spec:settling*`` and ``dac:spec:wake*``. The
+       wake stand-in of the sizing study (``benches/wake_standin.sp``)
+       already takes its final value from an operating point.
+
+The wake with the resized unit
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R6
+     - As the cascodes turn on at wake-up, VBP is kicked down by 80 to
+       110 mV and the master has to recover about 90 % of the current.
+       With the resized unit a 180-unit master wakes in 2.4 to 2.6 us.
+     - high
+     - The bias is sized for the kick, with VBC at about 40 uA during
+       wake-up and a replica of the unit's own devices.
+     - The wake stand-in of the sizing study (``benches/wake_standin.sp``,
+       ``doc/unit_sizing.md``) gives the kick and the master for the chosen
+       unit. The bias cell and the wake row are not built yet:
+       ``dac:spec:wake*``.

@@ -16,6 +16,7 @@ netlist beside its GDS from the same description.
 | `make test` | runs pytest, the build and the sign-off, and prints `signoff/pending` |
 | `make layout` | only builds the layouts and netlists |
 | `make views` | copies the built netlists to `views/`, where `[[rebuilt]]` holds them equal |
+| `python3 benches/unit_sizing.py` | reruns the unit sizing study and writes `doc/unit_sizing.md` |
 
 On a fresh machine `.ci/run` installs what the tests need (Python packages
 with pip, and make from Debian where it is missing) and then calls
@@ -39,7 +40,7 @@ row, a run ends SIGNOFF OPEN at best.
 | `clinch/netlist.py` | SPICE subcircuits of kit devices and of our cells |
 | `clinch/wire.py` | vias and straight wires for routing inside a cell |
 | `clinch/cells/` | unit source, switch pair, guard ring, element slice |
-| `benches/` | ngspice decks, one per bench, and the unit sizing sweep |
+| `benches/` | ngspice decks, one per bench, and the unit sizing study with its wake stand-in |
 | `signoff/` | `dac.toml`, the locked limits copy, `pending` |
 | `views/` | committed netlists, held equal to the built ones |
 | `tests/` | pytest, with own inputs in `tests/cases/` |
@@ -49,7 +50,7 @@ row, a run ends SIGNOFF OPEN at best.
 
 | Cell | Contents | Notes |
 |---|---|---|
-| `unit_source` | pfet source 4/3 um under a pfet cascode 4/0.5 um | `doc/unit_sizing.md` |
+| `unit_source` | pfet source 9/12 um under a pfet cascode 4/0.5 um | `doc/unit_sizing.md` |
 | `switch_pair_s1` to `s4` | OUTP, OUTN and test switches with their driver | `doc/switch_pair.md` |
 | `guard_ring` | n-tap and p-tap rings around one unit source | `doc/element_slice.md` |
 | `element_slice` | one stage-4 element inside both rings | `doc/element_slice.md` |

@@ -12,13 +12,14 @@ element under test before the array is drawn. The cell is written by
 
 | Device | Kind | W (um) | L (um) | Gate |
 |---|---|---|---|---|
-| Unit source | pfet_01v8 | 4 | 3 | VBP |
+| Unit source | pfet_01v8 | 9 | 12 | VBP |
 | Cascode | pfet_01v8 | 4 | 0.5 | VBC |
 | OUTP switch | pfet_01v8 | 0.42 | 0.15 | gp |
 | OUTN switch | pfet_01v8 | 0.42 | 0.15 | gn |
 | Test switch | pfet_01v8 | 0.42 | 0.15 | gt |
 
-The source size comes from the Monte Carlo sweep in `doc/unit_sizing.md`.
+The source size comes from the Monte Carlo sizing study in `doc/unit_sizing.md`,
+which sizes the unit for the weight ratios of every die.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -75,16 +76,19 @@ swing is printed in the same runs' logs.
 
 | Corner | slice_current (uA) | slice_change_p (%) | slice_change_n (%) | Bus swing (mV) |
 |---|---|---|---|---|
-| tt | 0.9987 | 0.0478 | 0.0478 | 414 |
-| ss_cold | 0.9983 | 0.0294 | 0.0294 | 245 |
-| ss_hot | 0.9989 | 0.0554 | 0.0554 | 423 |
-| ff_cold | 0.9985 | 0.0407 | 0.0407 | 394 |
-| ff_hot | 0.9989 | 0.0651 | 0.0651 | 582 |
+| tt | 0.9973 | 0.0436 | 0.0436 | 414 |
+| ss_cold | 0.9968 | 0.0277 | 0.0277 | 245 |
+| ss_hot | 0.9976 | 0.0503 | 0.0503 | 423 |
+| ff_cold | 0.9969 | 0.0371 | 0.0371 | 394 |
+| ff_hot | 0.9977 | 0.0570 | 0.0570 | 582 |
 
 The rows ask for a current between 0.95 and 1.05 uA and a change of at
-most 0.2 % on each output. The largest change is at ff_hot, close to the
+most 0.2 % on each output. The largest change is at ff_hot, below the
 0.065 % that finding B4 of the design review gives for 100 mV of margin at
-ff 85 C.
+ff 85 C. The first unit (W = 4 um, L = 3 um) changed by 0.065 % there, so
+the longer source gains little output resistance, because at 100 mV above
+saturation its conductance is set by the edge of saturation more than by
+its length.
 
 ## Hand calculation of the change
 
@@ -94,13 +98,13 @@ conductance, over Id. The small-signal parameters are printed by
 `benches/slice_operating_point.sp`, which names the slice's devices as in
 the schematic and so runs only on it:
 `signoff sim signoff/dac.toml slice_operating_point --schematic --corner tt`.
-At tt it gives gds_s = 142.6 nS, gds_c = 141.6 nS, gm_c = 16.80 uS,
-gmbs_c = 3.87 uS and Id = 0.9997 uA.
+At tt it gives gds_s = 122.4 nS, gds_c = 145.3 nS, gm_c = 16.83 uS,
+gmbs_c = 3.82 uS and Id = 0.9997 uA.
 
-    G = 141.6 nS x 142.6 nS / 16.80 uS = 1.202 nS
-    dI = 0.8 V x 1.202 nS = 0.962 nA, or 0.096 % of 0.9997 uA
+    G = 145.3 nS x 122.4 nS / 16.83 uS = 1.057 nS
+    dI = 0.8 V x 1.057 nS = 0.846 nA, or 0.085 % of 0.9997 uA
 
-The extracted slice changes by 0.048 %, half of this. Two things account
+The extracted slice changes by 0.044 %, half of this. Two things account
 for it. The cascode's source is about 0.26 V below its well at VDD, so its
 gain includes the body effect, and the conductance is
 gds_c gds_s / (gm_c + gmbs_c). More importantly, the unit does not see the
@@ -109,14 +113,16 @@ with the bus a threshold above ground. At the low end of the sweep the bus
 cannot follow OUTP down, and the switch runs saturated as a third cascode.
 The bus moves by 414 mV while OUTP moves by 800 mV.
 
-    G = 141.6 nS x 142.6 nS / (16.80 + 3.87) uS = 0.977 nS
-    dI = 0.414 V x 0.977 nS = 0.404 nA, or 0.040 % of 0.9997 uA
+    G = 145.3 nS x 122.4 nS / (16.83 + 3.82) uS = 0.861 nS
+    dI = 0.414 V x 0.861 nS = 0.357 nA, or 0.036 % of 0.9997 uA
 
-This is 0.85 of the simulated change. The rest comes from reading the
+This is 0.82 of the simulated change. The rest comes from reading the
 conductance at one point, while the cascode's gds grows as its source-drain
 voltage shrinks towards the top of the sweep. The same arithmetic on the
-figures of the other corners gives 0.83 to 0.89 of the simulated change,
-while the first form is 1.5 to 3.5 times too high.
+figures of the other corners gives 0.79 to 0.87 of the simulated change,
+while the first form is 1.4 to 3.4 times too high. The small-signal figures
+of all five corners come from
+`signoff sim signoff/dac.toml slice_operating_point --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`.
 
 The on switch therefore drops far more than 70 mV when its output is low.
 This costs nothing in compliance, and the stack budget is set at
