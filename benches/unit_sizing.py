@@ -2,7 +2,6 @@
 
 import math
 import os
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -20,6 +19,8 @@ from clinch.cells.unit_source import UnitSource  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
 import wake_standin  # noqa: E402
+from run_log import RunFailed as SweepFailed  # noqa: E402
+from run_log import by_corner, figures  # noqa: E402
 
 # sizes: three W/L ratios, gate area from the first unit upwards
 SERIES = [(4, 3), (3, 4), (2.5, 5)]
@@ -63,15 +64,10 @@ R6_CASES = [((4, 3), 32, (0.93, 1.03)), ((15, 11.25), 180, (2.38, 2.58)), ((15, 
 R6_KICK_MV = (80, 110)
 
 DOC = ROOT / "doc" / "unit_sizing.md"
-VALUE = re.compile(r"(?m)^(\w+) = (\S+)$")
 MISMATCH_VALUES = ["gm_id", "vdsat", "margin", "cell_ratio", *(f"unit{n}" for n in range(1, UNITS + 1))]
 HEADROOM_VALUES = ["gm_id", "vdsat", "margin", "source_vsd", "cascode_vdsat", "gate_ff", "cell_gate_ff",
                    *(f"drop_s{stage}" for stage in (1, 2, 3, 4))]
 GROUP_VALUES = ["ratio_34", "margin"]
-
-
-class SweepFailed(Exception):
-    pass
 
 
 def sizes():
@@ -119,22 +115,6 @@ def group_command():
     return signoff("unit_group", RATIO_CORNER, samples=SAMPLES, out=f"{OUT}/group_{RATIO_CORNER}")
 
 
-def read(log, wanted):
-    """The figures printed in one run's log, each once and finite."""
-    found = {}
-    for name, word in VALUE.findall(Path(log).read_text()):
-        try:
-            number = float(word)
-        except ValueError:
-            raise SweepFailed(f"{log}: {name} = {word} is not a number") from None
-        if name in found or not math.isfinite(number):
-            raise SweepFailed(f"{log}: {name} is printed twice or is not finite")
-        found[name] = number
-    if missing := [name for name in wanted if name not in found]:
-        raise SweepFailed(f"{log}: no value for {', '.join(missing)}")
-    return found
-
-
 def execute(words):
     """Run one signoff sim and return its run logs by run folder name."""
     done = subprocess.run(words, cwd=ROOT, capture_output=True, text=True)
@@ -142,17 +122,6 @@ def execute(words):
         raise SweepFailed(f"{' '.join(words)} exited with {done.returncode}\n{done.stdout}{done.stderr}")
     bench = words[3]
     return {log.parent.name: log for log in sorted((ROOT / words[-1] / "spec" / bench).glob("*/run.log"))}
-
-
-def by_corner(logs):
-    """Run logs keyed by corner alone; signoff names a run CORNER_PARAMETER_VALUE..."""
-    keyed = {}
-    for name, log in logs.items():
-        corner = next((corner for corner in CORNERS if name == corner or name.startswith(f"{corner}_")), None)
-        if corner is None or corner in keyed:
-            raise SweepFailed(f"{log}: run {name} names no corner or repeats one")
-        keyed[corner] = log
-    return keyed
 
 
 def settled(words, runs):
@@ -167,7 +136,7 @@ def mismatch(corner, size):
     logs = execute(words)
     if len(logs) != SAMPLES:
         raise SweepFailed(f"{' '.join(words)} left {len(logs)} run logs, not {SAMPLES}")
-    runs = [read(log, MISMATCH_VALUES) for log in logs.values()]
+    runs = [figures(log, MISMATCH_VALUES) for log in logs.values()]
     settled(words, runs)
 
     ratios = numpy.array([[run[f"unit{n}"] for n in range(1, UNITS + 1)] for run in runs])
@@ -183,10 +152,8 @@ def mismatch(corner, size):
 
 def headroom(size):
     words = headroom_command(size)
-    logs = by_corner(execute(words))
-    if sorted(logs) != sorted(CORNERS):
-        raise SweepFailed(f"{' '.join(words)} left runs of {', '.join(logs)}, not {', '.join(CORNERS)}")
-    runs = {corner: read(logs[corner], HEADROOM_VALUES) for corner in CORNERS}
+    logs = by_corner(execute(words), CORNERS)
+    runs = {corner: figures(logs[corner], HEADROOM_VALUES) for corner in CORNERS}
     settled(words, runs.values())
     for corner, run in runs.items():
         if not run["gate_ff"] > 0 or not run["cell_gate_ff"] > 0:
@@ -200,7 +167,7 @@ def group():
     logs = execute(words)
     if len(logs) != SAMPLES:
         raise SweepFailed(f"{' '.join(words)} left {len(logs)} run logs, not {SAMPLES}")
-    runs = [read(log, GROUP_VALUES) for log in logs.values()]
+    runs = [figures(log, GROUP_VALUES) for log in logs.values()]
     settled(words, runs)
     ratios = numpy.array([run["ratio_34"] for run in runs])
     return {"command": " ".join(words), "label": Path(words[-1]).name,
@@ -648,5 +615,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SweepFailed, wake_standin.WakeFailed, subprocess.CalledProcessError) as error:
+    except (SweepFailed, subprocess.CalledProcessError) as error:
         sys.exit(f"unit_sizing: {error}")

@@ -1,24 +1,22 @@
 """Wake stand-in runs of the unit sizing study, which size the bias master by the wake time."""
 
 import argparse
-import math
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+from run_log import RunFailed as WakeFailed  # noqa: E402
+from run_log import by_corner, figures  # noqa: E402
+
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 MASTERS = [180, 240, 300, 360, 420, 480]
 LIMIT_NS = 2000
 MARGIN_MV = 100
 FIGURES = ["vbp_pd_mv", "kick_mv", "peak_ua", "t_wake_ns", "gm_master_us", "array_ua", "vbc_v", "margin_mv"]
-VALUE = re.compile(r"(?m)^[ \t]*(?:[a-z]+\d+\.)?(\w+)[ \t]*=[ \t]*(\S*)")
-
-
-class WakeFailed(Exception):
-    pass
 
 
 def command(corners, ws, ls, nmaster, out, cores):
@@ -29,20 +27,7 @@ def command(corners, ws, ls, nmaster, out, cores):
 
 def read(log):
     """The figures of one run's log."""
-    found = {}
-    for name, word in VALUE.findall(log.read_text()):
-        name = name.lower()
-        if name not in FIGURES:
-            continue
-        try:
-            number = float(word)
-        except ValueError:
-            raise WakeFailed(f"{log}: {name} = {word} is not a number") from None
-        if name in found or not math.isfinite(number):
-            raise WakeFailed(f"{log}: {name} is printed twice or is not finite")
-        found[name] = number
-    if missing := [name for name in FIGURES if name not in found]:
-        raise WakeFailed(f"{log}: no value for {', '.join(missing)}")
+    found = figures(log, FIGURES)
 
     # servo must have settled
     if abs(found["margin_mv"] - MARGIN_MV) > 1:
@@ -58,15 +43,8 @@ def sweep(corners, ws, ls, nmaster, out, cores):
     if done.returncode != 0:
         raise WakeFailed(f"{' '.join(words)} exited with {done.returncode}\n{done.stdout}{done.stderr}")
 
-    # one run folder per corner, named by the corner and the parameters
-    logs = sorted((out / "spec" / "wake_standin").glob("*/run.log"))
-    found = {}
-    for corner in corners:
-        mine = [log for log in logs if log.parent.name == corner or log.parent.name.startswith(f"{corner}_")]
-        if len(mine) != 1:
-            raise WakeFailed(f"{' '.join(words)} left {len(mine)} run logs at {corner}, not one")
-        found[corner] = read(mine[0])
-    return found
+    logs = by_corner({log.parent.name: log for log in (out / "spec" / "wake_standin").glob("*/run.log")}, corners)
+    return {corner: read(log) for corner, log in logs.items()}
 
 
 def run(corner, ws, ls, nmaster, out):
@@ -116,8 +94,8 @@ def main(arguments=None):
     results = {}
     for nmaster in masters:
         out = Path(options.out) / f"ws{options.ws:g}_ls{options.ls:g}_n{nmaster}"
-        for corner, figures in sweep(CORNERS, options.ws, options.ls, nmaster, out, os.cpu_count()).items():
-            results[corner, nmaster] = figures
+        for corner, found in sweep(CORNERS, options.ws, options.ls, nmaster, out, os.cpu_count()).items():
+            results[corner, nmaster] = found
 
     print(f"Unit source {options.ws:g} x {options.ls:g} um, 680 units, wake to 0.1 %")
     print(table(results))

@@ -25,14 +25,14 @@ def complete():
 # reading the logs
 
 def test_read_takes_every_value(tmp_path):
-    assert sizing.read(log(tmp_path, complete()), sizing.MISMATCH_VALUES)["unit16"] == 1.0
+    assert sizing.figures(log(tmp_path, complete()), sizing.MISMATCH_VALUES)["unit16"] == 1.0
 
 
 def test_read_refuses_a_missing_unit(tmp_path):
     values = complete()
     del values["unit7"]
     with pytest.raises(sizing.SweepFailed, match="unit7"):
-        sizing.read(log(tmp_path, values), sizing.MISMATCH_VALUES)
+        sizing.figures(log(tmp_path, values), sizing.MISMATCH_VALUES)
 
 
 @pytest.mark.parametrize("word", ["abc", "nan", "inf"])
@@ -40,31 +40,37 @@ def test_read_refuses_a_garbled_value(tmp_path, word):
     values = complete()
     values["unit3"] = word
     with pytest.raises(sizing.SweepFailed):
-        sizing.read(log(tmp_path, values), sizing.MISMATCH_VALUES)
+        sizing.figures(log(tmp_path, values), sizing.MISMATCH_VALUES)
 
 
 def test_read_refuses_a_value_printed_twice(tmp_path):
     path = log(tmp_path, complete())
     path.write_text(path.read_text() + "unit1 = 1.01\n")
     with pytest.raises(sizing.SweepFailed, match="twice"):
-        sizing.read(path, sizing.MISMATCH_VALUES)
+        sizing.figures(path, sizing.MISMATCH_VALUES)
 
 
 def test_read_refuses_a_missing_log(tmp_path):
     with pytest.raises(FileNotFoundError):
-        sizing.read(tmp_path / "run.log", sizing.MISMATCH_VALUES)
+        sizing.figures(tmp_path / "run.log", sizing.MISMATCH_VALUES)
 
 
 def test_runs_are_keyed_by_corner():
     logs = {f"{corner}_ls_12.0_ws_9.0": Path(corner) for corner in sizing.CORNERS}
-    assert sorted(sizing.by_corner(logs)) == sorted(sizing.CORNERS)
+    assert sorted(sizing.by_corner(logs, sizing.CORNERS)) == sorted(sizing.CORNERS)
+
+
+def test_runs_refuse_a_missing_corner():
+    logs = {f"{corner}_ls_12.0_ws_9.0": Path(corner) for corner in sizing.CORNERS[1:]}
+    with pytest.raises(sizing.SweepFailed, match="no run at tt"):
+        sizing.by_corner(logs, sizing.CORNERS)
 
 
 @pytest.mark.parametrize("name", ["fast_ls_12.0_ws_9.0", "ss_cold_ls_12.0_ws_9.0"])
 def test_runs_refuse_an_unknown_or_repeated_corner(name):
     logs = {"ss_cold": Path("a"), name: Path("b")}
     with pytest.raises(sizing.SweepFailed):
-        sizing.by_corner(logs)
+        sizing.by_corner(logs, sizing.CORNERS)
 
 
 # figures

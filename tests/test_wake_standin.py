@@ -88,7 +88,7 @@ def test_run_refuses_a_failed_exit(tmp_path, monkeypatch):
 
 def test_run_refuses_a_missing_log(tmp_path, monkeypatch):
     fake_signoff(monkeypatch, folders=("ss_cold_ls_11.25_nmaster_360.0_ws_15.0",))
-    with pytest.raises(wake.WakeFailed, match="0 run logs"):
+    with pytest.raises(wake.WakeFailed, match="names no corner"):
         wake.run("tt", 15, 11.25, 360, tmp_path)
 
 
