@@ -86,7 +86,7 @@ def test_deck_rule_just_past_its_value_differs(deck_case):
     assert kit_rules.deck_length(deck_case, "m1.2") != tech.DECK_RULE["m1.2"]
 
 
-def test_deck_area(deck_case):
+def test_deck_area_is_read_in_square_micrometres(deck_case):
     assert kit_rules.deck_area(deck_case, "m1.6") == Decimal(str(tech.DECK_AREA["m1.6"]))
     assert kit_rules.deck_area(deck_case, "m2.6") != Decimal(str(tech.DECK_AREA["m2.6"]))
 
