@@ -63,9 +63,12 @@ runs ended SIGNOFF OPEN with the same items.
 
 | Cores | Command | Wall time |
 |---|---|---|
-| 8 | `time env HOME=/tmp/emptyhome .ci/run` | 22 s |
-| 2 | `time env HOME=/tmp/emptyhome taskset -c 0,1 .ci/run` | 69 s |
+| 8 | `time env HOME=/tmp/emptyhome .ci/run` | 23 s |
+| 2 | `time env HOME=/tmp/emptyhome taskset -c 0,1 .ci/run` | 59 s |
 
-On two cores the sign-off reported 58 s for the spec benches, 9 s for
-DRC, 8 s for extraction and 6 s for LVS, and its checks overlap. Pytest
-took 7 s. An earlier run of the same script on two cores took 64 s.
+Both were run at commit 1baa1f0, with the unit source of W = 9 um and
+L = 12 um. On two cores the sign-off reported 44 s for the spec benches,
+9 s for DRC, 7 s for extraction and 5 s for LVS, and its checks overlap.
+Pytest took 11 s. An earlier run of the same script on two cores, at
+commit dc2d735, took 56 s. The unit sizing study is not part of CI: it
+took 6 minutes on 8 cores (`python3 benches/unit_sizing.py`).
