@@ -2,6 +2,7 @@
 
 import math
 import re
+import subprocess
 from pathlib import Path
 
 # A name at the start of a line, perhaps behind an earlier plot's name (op9.name).
@@ -42,3 +43,13 @@ def by_corner(logs, corners):
     if missing := [corner for corner in corners if corner not in keyed]:
         raise RunFailed(f"no run at {', '.join(missing)}")
     return keyed
+
+
+def simulate(words, root):
+    """Run one signoff sim from the project's root and return its run logs by run folder name."""
+    done = subprocess.run(words, cwd=root, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise RunFailed(f"{' '.join(words)} exited with {done.returncode}\n{done.stdout}{done.stderr}")
+    bench = words[3]
+    out = Path(root, words[words.index("--out") + 1])
+    return {log.parent.name: log for log in sorted((out / "spec" / bench).glob("*/run.log"))}

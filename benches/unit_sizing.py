@@ -20,7 +20,7 @@ from clinch.cells.unit_source import UnitSource  # noqa: E402
 sys.path.insert(0, str(ROOT / "benches"))
 import wake_standin  # noqa: E402
 from run_log import RunFailed as SweepFailed  # noqa: E402
-from run_log import by_corner, figures  # noqa: E402
+from run_log import by_corner, figures, simulate  # noqa: E402
 
 # sizes: three W/L ratios, gate area from the first unit upwards
 SERIES = [(4, 3), (3, 4), (2.5, 5)]
@@ -115,13 +115,14 @@ def group_command():
     return signoff("unit_group", RATIO_CORNER, samples=SAMPLES, out=f"{OUT}/group_{RATIO_CORNER}")
 
 
-def execute(words):
-    """Run one signoff sim and return its run logs by run folder name."""
-    done = subprocess.run(words, cwd=ROOT, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise SweepFailed(f"{' '.join(words)} exited with {done.returncode}\n{done.stdout}{done.stderr}")
-    bench = words[3]
-    return {log.parent.name: log for log in sorted((ROOT / words[-1] / "spec" / bench).glob("*/run.log"))}
+def samples(words, wanted):
+    """The figures of every sample of one signoff sim, each run at the margin."""
+    logs = simulate(words, ROOT)
+    if len(logs) != SAMPLES:
+        raise SweepFailed(f"{' '.join(words)} left {len(logs)} run logs, not {SAMPLES}")
+    runs = [figures(log, wanted) for log in logs.values()]
+    settled(words, runs)
+    return runs
 
 
 def settled(words, runs):
@@ -133,11 +134,7 @@ def settled(words, runs):
 
 def mismatch(corner, size):
     words = mismatch_command(corner, size)
-    logs = execute(words)
-    if len(logs) != SAMPLES:
-        raise SweepFailed(f"{' '.join(words)} left {len(logs)} run logs, not {SAMPLES}")
-    runs = [figures(log, MISMATCH_VALUES) for log in logs.values()]
-    settled(words, runs)
+    runs = samples(words, MISMATCH_VALUES)
 
     ratios = numpy.array([[run[f"unit{n}"] for n in range(1, UNITS + 1)] for run in runs])
     sigma, low, high = pooled(ratios)
@@ -152,7 +149,7 @@ def mismatch(corner, size):
 
 def headroom(size):
     words = headroom_command(size)
-    logs = by_corner(execute(words), CORNERS)
+    logs = by_corner(simulate(words, ROOT), CORNERS)
     runs = {corner: figures(logs[corner], HEADROOM_VALUES) for corner in CORNERS}
     settled(words, runs.values())
     for corner, run in runs.items():
@@ -164,11 +161,7 @@ def headroom(size):
 
 def group():
     words = group_command()
-    logs = execute(words)
-    if len(logs) != SAMPLES:
-        raise SweepFailed(f"{' '.join(words)} left {len(logs)} run logs, not {SAMPLES}")
-    runs = [figures(log, GROUP_VALUES) for log in logs.values()]
-    settled(words, runs)
+    runs = samples(words, GROUP_VALUES)
     ratios = numpy.array([run["ratio_34"] for run in runs])
     return {"command": " ".join(words), "label": Path(words[-1]).name,
             "mean": ratios.mean(), "spread": 300 * ratios.std(ddof=1) / ratios.mean()}

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 from run_log import RunFailed as WakeFailed  # noqa: E402
-from run_log import by_corner, figures  # noqa: E402
+from run_log import by_corner, figures, simulate  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 MASTERS = [180, 240, 300, 360, 420, 480]
@@ -37,19 +37,8 @@ def read(log):
 
 def sweep(corners, ws, ls, nmaster, out, cores):
     """{corner: figures} of one size and master at the given corners, from one signoff call."""
-    out = ROOT / out
-    words = command(corners, ws, ls, nmaster, out, cores)
-    done = subprocess.run(words, cwd=ROOT, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise WakeFailed(f"{' '.join(words)} exited with {done.returncode}\n{done.stdout}{done.stderr}")
-
-    logs = by_corner({log.parent.name: log for log in (out / "spec" / "wake_standin").glob("*/run.log")}, corners)
+    logs = by_corner(simulate(command(corners, ws, ls, nmaster, out, cores), ROOT), corners)
     return {corner: read(log) for corner, log in logs.items()}
-
-
-def run(corner, ws, ls, nmaster, out):
-    """The figures of one run at one corner."""
-    return sweep([corner], ws, ls, nmaster, out, 1)[corner]
 
 
 def smallest_master(results, limit_ns):

@@ -75,21 +75,21 @@ def fake_signoff(monkeypatch, returncode=0, folders=("tt_ls_11.25_nmaster_360.0_
     monkeypatch.setattr(wake.subprocess, "run", fake)
 
 
-def test_run_reads_its_one_log(tmp_path, monkeypatch):
+def test_sweep_reads_its_one_log(tmp_path, monkeypatch):
     fake_signoff(monkeypatch)
-    assert wake.run("tt", 15, 11.25, 360, tmp_path)["t_wake_ns"] == 1508.0
+    assert wake.sweep(["tt"], 15, 11.25, 360, tmp_path, 1)["tt"]["t_wake_ns"] == 1508.0
 
 
-def test_run_refuses_a_failed_exit(tmp_path, monkeypatch):
+def test_sweep_refuses_a_failed_exit(tmp_path, monkeypatch):
     fake_signoff(monkeypatch, returncode=1)
     with pytest.raises(wake.WakeFailed, match="exited with 1"):
-        wake.run("tt", 15, 11.25, 360, tmp_path)
+        wake.sweep(["tt"], 15, 11.25, 360, tmp_path, 1)
 
 
-def test_run_refuses_a_missing_log(tmp_path, monkeypatch):
+def test_sweep_refuses_a_missing_log(tmp_path, monkeypatch):
     fake_signoff(monkeypatch, folders=("ss_cold_ls_11.25_nmaster_360.0_ws_15.0",))
     with pytest.raises(wake.WakeFailed, match="names no corner"):
-        wake.run("tt", 15, 11.25, 360, tmp_path)
+        wake.sweep(["tt"], 15, 11.25, 360, tmp_path, 1)
 
 
 def test_sweep_tells_the_corners_apart(tmp_path, monkeypatch):
