@@ -78,7 +78,7 @@ DECK_RULE = {
     "via2.1a_a": 200,     # via2 width
     "via2.2": 200,        # via2 spacing
     "via2.4": 40,         # met2 enclosure of via2
-    "via2.5": 85,         # met3 enclosure of via2, two adjacent edges
+    "via2.5": 85,         # met2 enclosure of via2, two adjacent edges (the message says met3)
     "m3.1": 300,          # met3 width
     "m3.2": 300,          # met3 spacing
     "m3.4": 65,           # met3 enclosure of via2

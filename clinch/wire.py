@@ -8,6 +8,14 @@ END = rule("via.5a")
 WIDTH = VIA + 2 * SIDE
 PITCH = WIDTH + rule("m2.2")
 
+VIA2 = rule("via2.1a_a")
+VIA2_SIDE = rule("via2.4")
+
+# The deck checks via2.5 on met2, whatever its message says.
+VIA2_END = rule("via2.5")
+TRACK3 = VIA2 + 2 * rule("m3.4")
+TRACK3_PITCH = TRACK3 + rule("m3.2")
+
 
 def via(drawing, x, y, met1="y", met2="y"):
     """A via1 centred at (x, y), with met1 and met2 pads long along the axis given for each."""
@@ -17,6 +25,15 @@ def via(drawing, x, y, met1="y", met2="y"):
         if axis == "x":
             half, long = long, half
         drawing.box(layer, x - half, y - long, x + half, y + long)
+
+
+def via2(drawing, x, y):
+    """A via2 centred at (x, y), its met2 pad long along y and its met3 pad square."""
+    drawing.box("via2", x - VIA2 // 2, y - VIA2 // 2, x + VIA2 // 2, y + VIA2 // 2)
+    side, end = VIA2 // 2 + VIA2_SIDE, VIA2 // 2 + VIA2_END
+    drawing.box("met2", x - side, y - end, x + side, y + end)
+    half = TRACK3 // 2
+    drawing.box("met3", x - half, y - half, x + half, y + half)
 
 
 def column(drawing, x, low, high, layer="met2"):
