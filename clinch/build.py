@@ -6,6 +6,7 @@ from .cells import write
 from .cells.current_mirror import CurrentMirror
 from .cells.element_slice import ElementSlice
 from .cells.guard_ring import GuardRing
+from .cells.poly_resistor import PolyResistor
 from .cells.switch_pair import SwitchPair
 from .cells.unit_source import UnitSource
 
@@ -13,7 +14,8 @@ from .cells.unit_source import UnitSource
 def cells():
     return [UnitSource(), *(SwitchPair(stage) for stage in (1, 2, 3, 4)), GuardRing(), ElementSlice(),
             CurrentMirror("current_mirror", "nfet", 1000, 1500, (1, 100, 10)),
-            CurrentMirror("current_mirror_p", "pfet", 2000, 1000, (2, 4))]
+            CurrentMirror("current_mirror_p", "pfet", 2000, 1000, (2, 4)),
+            PolyResistor("poly_resistor", segments=12, segment_length=40000)]
 
 
 def main(folder="build"):

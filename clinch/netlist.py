@@ -12,6 +12,15 @@ MODEL = {
     "nfet_01v8": "sky130_fd_pr__nfet_01v8",
 }
 
+# Poly resistors of fixed width: the subcircuit takes only l, as Magic extracts it.
+RESISTOR_MODEL = {
+    "res_xhigh_po_0p35": "sky130_fd_pr__res_xhigh_po_0p35",
+    "res_xhigh_po_0p69": "sky130_fd_pr__res_xhigh_po_0p69",
+    "res_xhigh_po_1p41": "sky130_fd_pr__res_xhigh_po_1p41",
+    "res_xhigh_po_2p85": "sky130_fd_pr__res_xhigh_po_2p85",
+    "res_xhigh_po_5p73": "sky130_fd_pr__res_xhigh_po_5p73",
+}
+
 
 def um(nanometres):
     """A length for SPICE, in micrometres, without trailing zeros."""
@@ -37,6 +46,21 @@ class Mos:
 
 
 @dataclass
+class Resistor:
+    name: str
+    kind: str
+    a: str
+    b: str
+    body: str
+    l: int
+
+    def card(self):
+        if self.kind not in RESISTOR_MODEL:
+            raise ValueError(f"{self.name}: no kit resistor {self.kind!r}")
+        return f"X{self.name} {self.a} {self.b} {self.body} {RESISTOR_MODEL[self.kind]} l={um(self.l)}"
+
+
+@dataclass
 class Instance:
     name: str
     circuit: "Circuit"
@@ -58,6 +82,9 @@ class Circuit:
 
     def mos(self, name, kind, drain, gate, source, body, w, l):
         self.devices.append(Mos(name, kind, drain, gate, source, body, w, l))
+
+    def resistor(self, name, kind, a, b, body, l):
+        self.devices.append(Resistor(name, kind, a, b, body, l))
 
     def add(self, name, circuit, **nets):
         self.instances.append(Instance(name, circuit, nets))

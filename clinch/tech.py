@@ -21,6 +21,8 @@ LAYER = {
     "diff": (65, 20),
     "tap": (65, 44),
     "poly": (66, 20),
+    "polyres": (66, 13),
+    "urpm": (79, 20),
     "licon": (66, 44),
     "npc": (95, 20),
     "nsdm": (93, 44),
@@ -112,6 +114,10 @@ MAGIC_RULE = {
     "diff/tap.9": 340,    # n-diffusion spacing to nwell
     "diff/tap.10": 180,   # nwell enclosure of n-tap
     "diff/tap.11": 130,   # p-tap spacing to nwell
+    "P+ poly.1a": 350,    # xhigh poly resistor width
+    "poly.9": 480,        # poly resistor spacing to diffusion and tap
+    "licon.1b + 2 * li.5": 350,  # poly resistor contact width
+    "licon.1c + li.5": 2160,     # poly resistor contact past the body
 }
 
 # The message of each Magic rule, where one tag names several statements.
@@ -132,10 +138,20 @@ MAGIC_MESSAGE = {
     "diff/tap.9": "N-Diffusion spacing to N-well",
     "diff/tap.10": "N-well overlap of N-tap",
     "diff/tap.11": "P-tap spacing to N-well",
+    "P+ poly.1a": "uhrpoly resistor width <",
+    "poly.9": "xhrpoly/uhrpoly resistor spacing to diffusion",
+    "licon.1b + 2 * li.5": "poly resistor contact width",
+    "licon.1c + li.5": "poly contact extends poly resistor by",
 }
 
 # Implant enclosure of diffusion (nsd.5a and psd.5a, butted junctions).
 IMPLANT_ENCLOSURE = 125
+
+# Layers around an xhigh poly resistor, grown as Magic's GDS output grows
+# them (sky130A.tech, cifoutput), which no rule tag states: URPM and NPC
+# past the poly, and the spacing of the contact slots across a head.
+RESISTOR_ENCLOSURE = {"urpm": 200, "npc": 95}
+RESISTOR_SLOT_SPACE = 520
 
 # Smallest devices that the kit's models bin.
 MIN_WIDTH = {"pfet_01v8": 420, "nfet_01v8": 420}

@@ -1,10 +1,11 @@
 import klayout.db as kdb
 import pytest
 
-from clinch import build, tech
+from clinch import build, netlist, tech
 from clinch.cells import write
 
 LABEL_LAYERS = ["met1_label", "met2_label", "met3_label"]
+MOS_MODELS = set(netlist.MODEL.values())
 
 
 @pytest.fixture(scope="module", params=build.cells(), ids=lambda cell: cell.name)
@@ -18,8 +19,8 @@ def written(request, tmp_path_factory):
     return cell, folder, layout
 
 
-def device_count(text, name):
-    """Kit devices below subcircuit name, each instance of a child counted in full."""
+def mos_count(text, name):
+    """MOS devices below subcircuit name, each instance of a child counted in full."""
     bodies, current = {}, None
     for line in text.splitlines():
         words = line.split()
@@ -36,7 +37,10 @@ def device_count(text, name):
         total = 0
         for card in bodies[subckt]:
             model = next(word for word in reversed(card) if "=" not in word)
-            total += 1 if model.startswith("sky130_fd_pr__") else count(model)
+            if model in MOS_MODELS:
+                total += 1
+            elif not model.startswith("sky130_fd_pr__"):
+                total += count(model)
         return total
 
     return count(name)
@@ -73,7 +77,7 @@ def test_gate_count_equals_device_count(written):
     poly = kdb.Region(top.begin_shapes_rec(layout.layer(*tech.LAYER["poly"])))
     diff = kdb.Region(top.begin_shapes_rec(layout.layer(*tech.LAYER["diff"])))
     text = (folder / "spice" / f"{cell.name}.spice").read_text()
-    assert (poly & diff).merged().count() == device_count(text, cell.name)
+    assert (poly & diff).merged().count() == mos_count(text, cell.name)
 
 
 @pytest.mark.parametrize("stage", [1, 2, 3, 4])

@@ -58,3 +58,10 @@ def test_unknown_device_kind_raises():
     circuit.mos("diode", "diode_01v8", "a", "a", "VSS", "VSS", 420, 150)
     with pytest.raises(ValueError, match="diode_01v8"):
         circuit.spice()
+
+
+def test_unknown_resistor_kind_raises():
+    circuit = Circuit("top", ["a", "b", "VSS"])
+    circuit.resistor("load", "res_xhigh_po_0p40", "a", "b", "VSS", 5000)
+    with pytest.raises(ValueError, match="res_xhigh_po_0p40"):
+        circuit.spice()

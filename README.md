@@ -39,7 +39,7 @@ row, a run ends SIGNOFF OPEN at best.
 | `clinch/device.py` | MOS rows and tap strips drawn with klayout.db |
 | `clinch/netlist.py` | SPICE subcircuits of kit devices and of our cells |
 | `clinch/wire.py` | vias and straight wires for routing inside a cell |
-| `clinch/cells/` | unit source, switch pair, guard ring, element slice |
+| `clinch/cells/` | unit source, switch pair, guard ring, element slice, poly resistor |
 | `benches/` | ngspice decks, one per bench, and the unit sizing study with its wake stand-in |
 | `signoff/` | `dac.toml`, the locked limits copy, `pending` |
 | `views/` | committed netlists, held equal to the built ones |
@@ -54,6 +54,7 @@ row, a run ends SIGNOFF OPEN at best.
 | `switch_pair_s1` to `s4` | OUTP, OUTN and test switches with their driver | `doc/switch_pair.md` |
 | `guard_ring` | n-tap and p-tap rings around one unit source | `doc/element_slice.md` |
 | `element_slice` | one stage-4 element inside both rings | `doc/element_slice.md` |
+| `poly_resistor` | keep-alive resistor of the bias cell: twelve xhigh poly bodies 0.35 by 40 um in series, in a p-tap ring | 3.54 MOhm at tt |
 
 ## CI wall time
 
