@@ -3,6 +3,7 @@
 import sys
 
 from .cells import write
+from .cells.bias import Bias
 from .cells.current_mirror import CurrentMirror
 from .cells.element_slice import ElementSlice
 from .cells.guard_ring import GuardRing
@@ -15,7 +16,7 @@ def cells():
     return [UnitSource(), *(SwitchPair(stage) for stage in (1, 2, 3, 4)), GuardRing(), ElementSlice(),
             CurrentMirror("current_mirror", "nfet", 1000, 1500, (1, 100, 10)),
             CurrentMirror("current_mirror_p", "pfet", 2000, 1000, (2, 4)),
-            PolyResistor("poly_resistor", segments=12, segment_length=40000)]
+            PolyResistor("poly_resistor", segments=12, segment_length=40000), Bias()]
 
 
 def main(folder="build"):

@@ -55,3 +55,17 @@ def drop(drawing, x, start, end, along="y"):
     via(drawing, x, start, met1=along)
     column(drawing, x, start, end)
     via(drawing, x, end, met1="x")
+
+
+
+def track3(drawing, y, left, right):
+    """A horizontal met3 wire that covers a via2 pad at either end."""
+    left, right = sorted((left, right))
+    return drawing.box("met3", left - TRACK3 // 2, y - TRACK3 // 2, right + TRACK3 // 2, y + TRACK3 // 2)
+
+
+def stub(drawing, x, start, end, along="y"):
+    """From a met1 terminal at (x, start) down or up on met2 to a met3 track at (x, end)."""
+    via(drawing, x, start, met1=along)
+    column(drawing, x, start, end)
+    via2(drawing, x, end)
