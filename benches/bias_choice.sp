@@ -4,9 +4,12 @@ Bias choice: the bias circuit lumped on the kit's models, with a master of nmast
 * units into one pfet of width k*W and k fingers, as in wake_standin.sp, so
 * that master sizes and kick remedies can be compared in seconds. The
 * cancelling capacitor ccancel runs from VBP to the inverted PD, which rises
-* as PD falls. The study is run by hand (doc/bias.md names each run).
+* as PD falls. mirror_w and mirror_l size the mirror's unit, vbc_w is the
+* VBC diode's width, and pass_w is the width of the switch from IREF's
+* diode to the mirror's gate. The study is run by hand, and doc/bias.md
+* names each run.
 
-.param nmaster=400 ccancel=1f
+.param nmaster=400 ccancel=1f mirror_w=0.5 mirror_l=2 vbc_w=4 pass_w=1
 .param t_pd=200n t_stop=4.2u
 .csparam t_pd = {t_pd}
 .csparam t_stop = {t_stop}
@@ -20,20 +23,20 @@ Iref 0 iref dc 4u pwl(0 0 {t_pd - 0.5n} 0 {t_pd + 0.5n} 4u)
 Xinverter_p pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35
 Xinverter_n pdb pd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xiref_clamp iref pd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xiref_pass ng pdb iref 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xgate_pass ng pdb iref 0 sky130_fd_pr__nfet_01v8 w={pass_w} l=0.15
 Xgate_clamp ng pd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
 * nfet mirror, 4 uA units
-Xdiode ng ng 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1.5
-Xfeed vbp ng 0 0 sky130_fd_pr__nfet_01v8 w={nmaster / 4} l=1.5 nf={nmaster / 4}
-Xvbc_feed vbc ng 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1.5 nf=10
+Xdiode iref ng 0 0 sky130_fd_pr__nfet_01v8 w={mirror_w} l={mirror_l}
+Xfeed vbp ng 0 0 sky130_fd_pr__nfet_01v8 w={nmaster / 4 * mirror_w} l={mirror_l} nf={nmaster / 4}
+Xvbc_feed vbc ng 0 0 sky130_fd_pr__nfet_01v8 w={10 * mirror_w} l={mirror_l} nf=10
 
 * master
 Xmaster_source master_mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w={nmaster * 9} l=12 nf={nmaster}
 Xmaster_cascode vbp vbc master_mid vdd sky130_fd_pr__pfet_01v8 w={nmaster * 4} l=0.5 nf={nmaster}
 
 * cascode gate
-Xvbc_diode vbc vbc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5
+Xvbc_diode vbc vbc vdd vdd sky130_fd_pr__pfet_01v8 w={vbc_w} l=0.5
 Xvbc_pullup vbc pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35
 
 * keep-alive replica and resistor
@@ -62,7 +65,6 @@ Vcell cell 0 0.9
 * signoff sim --schematic only. CPU budget: about a second a corner.
 
 .control
-option klu
 
 * operating point, PD low
 op
@@ -70,7 +72,10 @@ let margin_mv = (v(vdd) - v(array_mid) - abs(@m.xarray_source.msky130_fd_pr__pfe
 let array_ua = i(varray) * 1e6
 let supply_ua = -i(vdd) * 1e6
 let vbp_op = v(vbp)
-print margin_mv array_ua supply_ua
+let gate_op = v(ng)
+let iref_v = v(iref)
+let mirror_gm_id = @m.xdiode.msky130_fd_pr__nfet_01v8[gm] / @m.xdiode.msky130_fd_pr__nfet_01v8[id]
+print margin_mv array_ua supply_ua iref_v mirror_gm_id
 set operating = $curplot
 
 * wake from power-down
@@ -83,6 +88,12 @@ let pd_ua = -supply_held * 1e6
 let vbp_pd_mv = (vbp_held - {$operating}.vbp_op) * 1e3
 let kick_mv = ({$operating}.vbp_op - vbp_lowest) * 1e3
 print pd_ua vbp_pd_mv kick_mv
+
+* mirror gate charged by IREF alone
+let gate_done = 0.99 * {$operating}.gate_op
+meas tran gate_at when v(ng)=$&gate_done rise=1
+let t_gate_ns = (gate_at - t_pd) * 1e9
+print t_gate_ns
 
 * wake time against the operating point
 let deviation = abs(i(varray) / {$operating}.array_ua * 1e6 - 1)

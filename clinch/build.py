@@ -14,7 +14,7 @@ from .cells.unit_source import UnitSource
 
 def cells():
     return [UnitSource(), *(SwitchPair(stage) for stage in (1, 2, 3, 4)), GuardRing(), ElementSlice(),
-            CurrentMirror("current_mirror", "nfet", 1000, 1500, (1, 100, 10)),
+            CurrentMirror("current_mirror", "nfet", 500, 2000, (1, 100, 10)),
             CurrentMirror("current_mirror_p", "pfet", 2000, 1000, (2, 4)),
             PolyResistor("poly_resistor", segments=12, segment_length=40000), Bias()]
 

@@ -25,8 +25,11 @@ Ordinary operation
        array without current.
      - high
      - The chip's reference sources 4 uA into IREF.
-     - Not built yet: ``dac:spec:wake*`` and ``dac:spec:pd_current*`` (the
-       bias and power-down circuit).
+     - ``benches/bias_wake.sp`` and ``benches/bias_states.sp`` drive IREF as
+       a current into the pin of the extracted ``bias`` cell, and the row
+       ``bias_unit_current`` holds the current that the master sets at five
+       corners (``doc/bias.md``). The array's own wake and power-down rows
+       are not built yet: ``dac:spec:wake*`` and ``dac:spec:pd_current*``.
    * - O2
      - Absolute element currents carry the master and mirror errors, so the
        stage-1 sigma row reads 0.45 to 1.7 %.
@@ -51,7 +54,10 @@ Ordinary operation
      - The wake budget left out VBC, which falls 1.1 to 1.35 V into 6 pF.
      - medium
      - VBC branch of at least 16 uA during wake.
-     - Not built yet: ``dac:spec:wake*``.
+     - The VBC diode of ``bias`` runs at 40 uA, and ``benches/bias_wake.sp``
+       puts VBC's fall in the wake at five corners, 0.41 to 0.45 us to
+       within 10 mV, inside the row ``bias_wake`` (``doc/bias.md``). The
+       array's wake row is not built yet: ``dac:spec:wake*``.
 
 Budgets
 -------
@@ -81,13 +87,17 @@ Budgets
        held by ``tests/test_cells.py::test_logic_pfets_are_long``, and rows
        ``driver_leak_s1`` to ``s4`` of ``benches/driver_leakage.sp`` hold
        each driver under 3 nA at five corners, 0.12 nA at ff_hot
-       (``doc/switch_pair.md``). The powerdown bench of the array is not
-       built yet: ``dac:spec:pd_current*``.
+       (``doc/switch_pair.md``). The bias cell's logic pfets are 0.35 um
+       long (``tests/test_bias.py::test_logic_pfets_are_long``), and its
+       keep-alive is sized at ff 85 C with the low resistor corner, where
+       the row ``bias_pd_current`` holds the cell at 0.21 uA. Stays open for
+       the array's drivers until the whole array exists: the powerdown
+       bench of the array is not built yet, ``dac:spec:pd_current*``.
    * - B3
      - As O5, wake 1.85 to 1.95 us with a 4 uA VBC branch.
      - medium
      - As O5.
-     - Not built yet: ``dac:spec:wake*``.
+     - As O5.
    * - B4
      - With 50 mV of source margin the full-scale change reaches 0.15 % at
        ff 85 C.
@@ -135,7 +145,7 @@ Limits, errors and mode changes
      - Wake at ss -40 C with a 4 uA VBC branch takes 2.2 us.
      - medium
      - As O5.
-     - Not built yet: ``dac:spec:wake*``.
+     - As O5, with ss_cold among the five corners of ``bias_wake``.
    * - L4
      - Wildcard pending rows hide a second failure behind a first.
      - medium
@@ -199,7 +209,12 @@ Second round: the first cells
      - medium
      - ``[spice] options = "klu"``, and fewer operating points per sample
        where the extracted array does not fit.
-     - Not built yet: ``clinch:block:dac_array``.
+     - Not built yet: ``clinch:block:dac_array``. A hazard for that fix was
+       seen on the bias cell: with KLU the operating point of the extracted
+       ``bias`` and 680 units at ff_hot came out at VBP = 0.23 V, and a test
+       stand-in read a supply current of 9 A for 0.2 uA. ``bias_wake`` takes
+       its operating points with the default solver and checks the start of
+       its KLU transient against them (``doc/bias.md``).
 
 Third round: the benches of the binding rows
 --------------------------------------------
@@ -264,7 +279,9 @@ The wake with the resized unit
      - high
      - The bias is sized for the kick, with VBC at about 40 uA during
        wake-up and a replica of the unit's own devices.
-     - The wake stand-in of the sizing study (``benches/wake_standin.sp``,
-       ``doc/unit_sizing.md``) gives the kick and the master for the chosen
-       unit. The bias cell and the wake row are not built yet:
-       ``dac:spec:wake*``.
+     - The bias cell ``bias`` has a master of 400 units and a replica of
+       five unit sources in series, chosen over kick-cancelling charge with
+       ``benches/bias_choice.sp``. Its wake bench ``benches/bias_wake.sp``
+       loads VBP with 680 extracted unit cells, so the kick is in the bench,
+       and the row ``bias_wake`` holds at five corners (``doc/bias.md``).
+       The array's wake row is not built yet: ``dac:spec:wake*``.

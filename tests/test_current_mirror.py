@@ -89,3 +89,19 @@ def test_branch_device_counts(kind, rail, ratio):
 def test_bad_input_is_refused(kind, width, length, ratio, message):
     with pytest.raises(ValueError, match=message):
         CurrentMirror("mirror", kind, width, length, ratio)
+
+
+# A mirror whose diode is closed outside the cell
+
+def test_open_diode_has_its_gate_as_a_port():
+    cell = CurrentMirror("mirror", "nfet", 500, 2000, (1, 100, 10), diode=False)
+    assert cell.ports == ["VSS", "GATE", "IN", "OUT1", "OUT2"]
+    devices = cell.circuit().devices
+    units = [device for device in devices if not device.name.startswith("dummy")]
+    assert {device.gate for device in units} == {"GATE"}
+    assert [device.drain for device in devices if device.name.startswith("in_")] == ["IN"]
+
+
+def test_open_diode_refuses_a_gate_too_short_for_its_drop():
+    with pytest.raises(ValueError, match="no room"):
+        Book().get(CurrentMirror("mirror", "nfet", 420, 150, (1, 4), diode=False))

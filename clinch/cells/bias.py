@@ -7,8 +7,6 @@ replica of five unit sources in series, fed by a poly resistor, holds VBP near
 its operating value. The choices are argued in doc/bias.md.
 """
 
-import klayout.db as kdb
-
 from .. import tech, wire
 from ..device import TAP_HEIGHT, Drawing, Row, tap_strip
 from ..netlist import Circuit
@@ -22,7 +20,7 @@ MASTER_UNITS = 400
 MASTER_COLUMNS = 20
 
 # nfet mirror: IREF's diode, the master's feed and the VBC branch, in 4 uA units.
-MIRROR_UNIT = (1000, 1500)
+MIRROR_UNIT = (500, 2000)
 MIRROR_RATIO = (1, MASTER_UNITS // 4, 10)
 
 # VBC diode, the cascode's own size at 40 uA.
@@ -30,12 +28,16 @@ VBC_DIODE = (4000, 500)
 
 # Keep-alive replica of five unit sources in series, and its resistor.
 REPLICA_SOURCES = 5
-KEEP_ALIVE_SEGMENTS = 12
-KEEP_ALIVE_LENGTH = 40000
+KEEP_ALIVE_SEGMENTS = 40
+KEEP_ALIVE_LENGTH = 12000
 
 # Logic pfets at least 0.35 um long for power-down leakage (design review B2, L1).
 LOGIC_PFET = (420, 350)
 LOGIC_NFET = (420, 150)
+
+# Switch from IREF's diode to the mirror's gate. It carries no current once
+# the gate is charged, so its low overdrive at the diode's 1 V costs nothing.
+GATE_PASS = (1000, 150)
 
 # Master grid pitch, the unit cell with room for the next row's tap.
 COLUMN_PITCH = 14730
@@ -61,7 +63,7 @@ class Bias(Cell):
 
     def __init__(self):
         self.unit = UnitSource()
-        self.mirror = CurrentMirror("bias_mirror", "nfet", *MIRROR_UNIT, MIRROR_RATIO)
+        self.mirror = CurrentMirror("bias_mirror", "nfet", *MIRROR_UNIT, MIRROR_RATIO, diode=False)
         self.resistor = PolyResistor("bias_keep_alive", KEEP_ALIVE_SEGMENTS, KEEP_ALIVE_LENGTH)
 
     def circuit(self):
@@ -72,9 +74,9 @@ class Bias(Cell):
         circuit.mos("pd_inverter_p", "pfet_01v8", "pdb", "PD", "VDD", "VDD", *LOGIC_PFET)
         circuit.mos("pd_inverter_n", "nfet_01v8", "pdb", "PD", "VSS", "VSS", *LOGIC_NFET)
         circuit.mos("iref_clamp", "nfet_01v8", "IREF", "PD", "VSS", "VSS", *LOGIC_NFET)
-        circuit.mos("iref_pass", "nfet_01v8", "ng", "pdb", "IREF", "VSS", *LOGIC_NFET)
+        circuit.mos("gate_pass", "nfet_01v8", "ng", "pdb", "IREF", "VSS", *GATE_PASS)
         circuit.mos("gate_clamp", "nfet_01v8", "ng", "PD", "VSS", "VSS", *LOGIC_NFET)
-        circuit.add("mirror", self.mirror.circuit(), VSS="VSS", IN="ng", OUT1="VBP", OUT2="VBC")
+        circuit.add("mirror", self.mirror.circuit(), VSS="VSS", GATE="ng", IN="IREF", OUT1="VBP", OUT2="VBC")
 
         # master
         for index in range(MASTER_UNITS):
@@ -101,8 +103,9 @@ class Bias(Cell):
                                    spread=STUB_SPREAD - self.unit.cascode[1]),
             "vbc_diode": Row("pfet", *VBC_DIODE, ["VBC", "VDD"], ["VBC"], spread=STUB_SPREAD - VBC_DIODE[1]),
             "logic_p": Row("pfet", *LOGIC_PFET, ["pdb", "VDD", "VBC"], ["PD", "pdb"], spread=STUB_SPREAD - LOGIC_PFET[1]),
-            "logic_n": Row("nfet", *LOGIC_NFET, ["pdb", "VSS", "IREF", "ng", "VSS"], ["PD", "PD", "pdb", "PD"],
-                           spread=STUB_SPREAD - LOGIC_NFET[1]),
+            "logic_n": Row("nfet", *LOGIC_NFET, ["pdb", "VSS", "IREF"], ["PD", "PD"], spread=STUB_SPREAD - LOGIC_NFET[1]),
+            "gate_clamp": Row("nfet", *LOGIC_NFET, ["ng", "VSS"], ["PD"], spread=STUB_SPREAD - LOGIC_NFET[1]),
+            "gate_pass": Row("nfet", *GATE_PASS, ["IREF", "ng"], ["pdb"], spread=STUB_SPREAD - GATE_PASS[1]),
         }
 
     def draw_master(self, book):
@@ -182,10 +185,13 @@ class Bias(Cell):
                     cascode["d0"].right, min(stack[last].top, cascode["d0"].top))
 
         # nfets right of the well, their p-tap below
-        x = well.right + tech.rule("diff/tap.9") + 200
-        placed["logic_n"] = drawing.place(made["logic_n"], x, 0)
-        nfet = placed["logic_n"]["diffusion"]
-        ptap = drawing.place(tap_strip(layout, f"{self.name}_ptap", "p", nfet.width()), nfet.left, -TAP_GAP - TAP_HEIGHT)
+        x = left = well.right + tech.rule("diff/tap.9") + 200
+        for name in ("logic_n", "gate_clamp", "gate_pass"):
+            placed[name] = drawing.place(made[name], x, 0)
+            x = placed[name]["diffusion"].right + gap
+        ptap = drawing.place(tap_strip(layout, f"{self.name}_ptap", "p", x - gap - left), left, -TAP_GAP - TAP_HEIGHT)
+        drawing.cover("nsdm", [placed[name]["diffusion"] for name in ("logic_n", "gate_clamp", "gate_pass")],
+                      tech.IMPLANT_ENCLOSURE)
 
         # rail columns down to the taps
         for name, row in rows.items():
@@ -221,7 +227,7 @@ class Bias(Cell):
                 dropped.append(pad)
                 stub(gate_centre(terminals, index), pad.center().y, net, along="x")
             for index, net in enumerate(row.diffusions):
-                if net in CHANNEL and net not in ("VSS",):
+                if net in CHANNEL and net != "VSS":
                     column = terminals[f"d{index}"]
                     stub(column.center().x, column.center().y, net)
         for port, net in (("A", "VBP"), ("B", "VSS"), ("VSS", "VSS")):
@@ -254,9 +260,9 @@ class Bias(Cell):
         mirror_cell = book.get(self.mirror)
         mirror_box = mirror_cell.bbox()
         mirror_top = track_y[CHANNEL[-1]] - wire.TRACK3 // 2 - BAND_GAP
-        centre = (master["VBP"].center().x + master["VBC"].center().x) // 2 - mirror_box.center().x
-        mirror = drawing.place(mirror_cell, tech.snap(centre), mirror_top - mirror_box.top)
-        for offset, (port, net) in enumerate((("IN", "ng"), ("OUT1", "drain"), ("OUT2", "VBC"))):
+        mirror_x = (master["VBP"].center().x + master["VBC"].center().x) // 2 - mirror_box.center().x
+        mirror = drawing.place(mirror_cell, tech.snap(mirror_x), mirror_top - mirror_box.top)
+        for offset, (port, net) in enumerate((("GATE", "ng"), ("IN", "IREF"), ("OUT1", "drain"), ("OUT2", "VBC"))):
             track = mirror[port]
             x = mirror["VSS"].left - EDGE - offset * wire.TRACK3_PITCH
             drawing.box("met3", x - wire.TRACK3 // 2, track.bottom, track.left + 10, track.top)

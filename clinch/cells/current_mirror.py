@@ -50,7 +50,9 @@ def arrangement(ratio):
 
 
 class CurrentMirror(Cell):
-    def __init__(self, name, kind, width, length, ratio):
+    """With diode False, branch 0's drains stay off the common gate, which is the port GATE."""
+
+    def __init__(self, name, kind, width, length, ratio, diode=True):
         if kind not in RAIL:
             raise ValueError(f"{name}: kind must be 'nfet' or 'pfet', not {kind!r}")
         ratio = tuple(ratio)
@@ -71,8 +73,10 @@ class CurrentMirror(Cell):
         self.length = length
         self.ratio = ratio
         self.rail = RAIL[kind]
+        self.diode = diode
+        self.gate = "IN" if diode else "GATE"
         self.branches = ["IN"] + [f"OUT{branch}" for branch in range(1, len(ratio))]
-        self.ports = [self.rail] + self.branches
+        self.ports = [self.rail] + ([] if diode else [self.gate]) + self.branches
         self.gates, self.diffusions = arrangement(ratio)
 
         # the row refuses sizes that the kit has no device for
@@ -83,7 +87,7 @@ class CurrentMirror(Cell):
 
     def row(self):
         """Unit gates contacted above on the common gate, dummies below on the rail."""
-        gates = [self.rail if branch is None else "IN" for branch in self.gates]
+        gates = [self.rail if branch is None else self.gate for branch in self.gates]
         sides = ["bottom" if branch is None else "top" for branch in self.gates]
 
         # a gate pad wider than a short gate overhangs towards the next gate's bare poly
@@ -99,7 +103,7 @@ class CurrentMirror(Cell):
             drain = next((net for net in sides if net != self.rail), self.rail)
             name = "dummy" if branch is None else self.branches[branch].lower()
             numbers[name] = numbers.get(name, -1) + 1
-            gate = self.rail if branch is None else "IN"
+            gate = self.rail if branch is None else self.gate
             circuit.mos(f"{name}_{numbers[name]}", f"{self.kind}_01v8", drain, gate, self.rail, self.rail,
                         self.width, self.length)
         return circuit
@@ -134,7 +138,8 @@ class CurrentMirror(Cell):
             drawing.terminals["well"] = drawing.cover("nwell", [row["diffusion"], tap["diffusion"]], WELL_ENCLOSURE)
         outline = drawing.bbox()
         first_track = bar.top + wire.TRACK3_PITCH // 2
-        track_y = [first_track + branch * wire.TRACK3_PITCH for branch in range(len(self.ratio))]
+        nets = self.branches + ([] if self.diode else [self.gate])
+        track_y = [first_track + index * wire.TRACK3_PITCH for index in range(len(nets))]
         half = wire.TRACK3 // 2
         tracks = [drawing.box("met3", outline.left, y - half, outline.right, y + half) for y in track_y]
 
@@ -147,13 +152,24 @@ class CurrentMirror(Cell):
             wire.via(drawing, x, y)
             wire.column(drawing, x, y, track_y[branch])
             wire.via2(drawing, x, track_y[branch])
-            if branch == 0:
+            if branch == 0 and self.diode:
                 wire.via(drawing, x, bar.center().y, met1="x")
+
+        # common gate up to its own track, from the middle of the first unit's gate
+        if not self.diode:
+            index = next(index for index, branch in enumerate(self.gates) if branch is not None)
+            x = (row[f"d{index}"].right + row[f"d{index + 1}"].left) // 2 // tech.GRID * tech.GRID
+            clearance = min(abs(x - row[f"d{side}"].center().x) for side in (index, index + 1))
+            if clearance < wire.WIDTH + tech.rule("m2.2"):
+                raise ValueError(f"{self.name}: a gate of {self.length} nm leaves no room for the gate's drop")
+            wire.via(drawing, x, bar.center().y, met1="x")
+            wire.column(drawing, x, bar.center().y, track_y[-1])
+            wire.via2(drawing, x, track_y[-1])
 
         # ports
         drawing.label("met1", self.rail, plate)
         drawing.terminals[self.rail] = plate
-        for net, track in zip(self.branches, tracks):
+        for net, track in zip(nets, tracks):
             drawing.label("met3", net, track)
             drawing.terminals[net] = track
         return drawing

@@ -39,8 +39,8 @@ row, a run ends SIGNOFF OPEN at best.
 | `clinch/device.py` | MOS rows and tap strips drawn with klayout.db |
 | `clinch/netlist.py` | SPICE subcircuits of kit devices and of our cells |
 | `clinch/wire.py` | vias and straight wires for routing inside a cell |
-| `clinch/cells/` | unit source, switch pair, guard ring, element slice, poly resistor |
-| `benches/` | ngspice decks, one per bench, and the unit sizing study with its wake stand-in |
+| `clinch/cells/` | unit source, switch pair, guard ring, element slice, current mirror, poly resistor, bias |
+| `benches/` | ngspice decks, one per bench, the unit sizing study with its wake stand-in, and the bias study |
 | `signoff/` | `dac.toml`, the locked limits copy, `pending` |
 | `views/` | committed netlists, held equal to the built ones |
 | `tests/` | pytest, with own inputs in `tests/cases/` |
@@ -54,7 +54,10 @@ row, a run ends SIGNOFF OPEN at best.
 | `switch_pair_s1` to `s4` | OUTP, OUTN and test switches with their driver | `doc/switch_pair.md` |
 | `guard_ring` | n-tap and p-tap rings around one unit source | `doc/element_slice.md` |
 | `element_slice` | one stage-4 element inside both rings | `doc/element_slice.md` |
+| `current_mirror` | nfet mirror of unit W = 0.5 um, L = 2 um in the ratio 1 : 100 : 10, in one common-centroid row with dummies | the mirror of `bias` |
+| `current_mirror_p` | pfet mirror of unit W = 2 um, L = 1 um in the ratio 2 : 4 | the primitive's pfet form |
 | `poly_resistor` | keep-alive resistor of the bias cell: twelve xhigh poly bodies 0.35 by 40 um in series, in a p-tap ring | 3.54 MOhm at tt |
+| `bias` | IREF mirror, a master of 400 units, the VBC diode and the power-down keep-alive | `doc/bias.md` |
 
 ## CI wall time
 
