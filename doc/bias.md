@@ -92,7 +92,9 @@ path, and the two clamps hold the IREF pin and the mirror's gate at VSS.
 VBP is held by the keep-alive replica: five unit sources in series, whose
 stack carries a fifth of a unit's current at the unit's gate voltage, with
 a cascode whose gate is at VSS. It is fed by the 3.5 MOhm resistor from
-VBP to VSS. The replica and the resistor stay in place with PD low, where
+VBP to VSS. The stack's lowest node, replica5, sits at 0.94 to 1.16 V,
+not at the 1.47 to 1.55 V of a unit source's drain, since the replica's
+cascode has no bias but VSS in power-down. The replica and the resistor stay in place with PD low, where
 the replica's 0.19 uA run at the master's current density and do not move
 VBP.
 
@@ -155,7 +157,10 @@ array current leaves 0.1 % of the operating point. From run `bias_wake`
 | ff_hot | 399 | 430 | 365 | 128.6 | 1052 | 1417 | 149.0 | -11.4 | -9.5 | 0.214 | 131.7 | 0.992 |
 
 The mirror's gate is charged once it is within 1 % of its operating
-value, and VBC has fallen once it is within 10 mV of its own. The recovery
+value, and VBC has fallen once it is within 10 mV of its own. VBC gets
+there 0.43 to 0.48 us after PD falls. That is inside half a microsecond,
+but not well inside as planned, because VBC waits for the
+mirror's gate, which IREF's 4 uA charge through the one diode unit. The recovery
 runs from the kick's lowest point to the end of the wake. The held VBP in
 current terms is the held offset times the unit's gm/Id, positive for a
 current below its operating value. The mirror's gate charges more slowly in the
