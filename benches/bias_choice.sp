@@ -6,8 +6,8 @@ Bias choice: the bias circuit lumped on the kit's models, with a master of nmast
 * cancelling capacitor ccancel runs from VBP to the inverted PD, which rises
 * as PD falls. mirror_w and mirror_l size the mirror's unit, vbc_w is the
 * VBC diode's width, and pass_w is the width of the switch from IREF's
-* diode to the mirror's gate. The study is run by hand, and doc/bias.md
-* names each run.
+* diode to the mirror's gate. No row uses this bench, so signoff run skips
+* it, and doc/bias.md names each run of it with its command.
 
 .param nmaster=400 ccancel=1f mirror_w=0.5 mirror_l=2 vbc_w=4 pass_w=1
 .param t_pd=200n t_stop=4.2u

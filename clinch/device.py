@@ -212,6 +212,25 @@ class Row:
         return drawing
 
 
+def place_in_line(drawing, made, names, x, y):
+    """Drawn rows placed left to right from x at height y, a diffusion spacing apart.
+
+    Returns their terminals by name and the right edge of the last diffusion.
+    """
+    placed, gap = {}, rule("difftap.3")
+    for name in names:
+        placed[name] = drawing.place(made[name], x, y)
+        x = placed[name]["diffusion"].right + gap
+    return placed, x - gap
+
+
+def gate_centre(terminals, index):
+    """x of the middle of gate index of a placed row, which a drop from its pad lands on."""
+    left = terminals[f"d{index}"].right
+    right = terminals[f"d{index + 1}"].left
+    return (left + right) // 2 // tech.GRID * tech.GRID
+
+
 def tap_strip(layout, name, kind, length, height=TAP_HEIGHT):
     """A horizontal tap with contacts to met1. kind 'n' taps an n-well, 'p' the substrate."""
     drawing = Drawing(layout, name)

@@ -8,7 +8,7 @@ its operating value. The choices are argued in doc/bias.md.
 """
 
 from .. import tech, wire
-from ..device import TAP_HEIGHT, Drawing, Row, tap_strip
+from ..device import TAP_HEIGHT, Drawing, Row, gate_centre, place_in_line, tap_strip
 from ..netlist import Circuit
 from . import Cell
 from .current_mirror import CurrentMirror
@@ -50,6 +50,10 @@ CHANNEL = ["drain", "VBP", "VBC", "pdb", "PD", "IREF", "ng", "VSS"]
 # Gate to column distance that leaves room for a via2 pad beside a stub.
 STUB_SPREAD = 2 * (wire.TRACK3 // 2 + wire.WIDTH // 2 + tech.rule("m2.2"))
 SHORTEST_TRACK = 2000
+
+# Rows of the band, left to right.
+PFET_ROWS = ["replica", "replica_cascode", "vbc_diode", "logic_p"]
+NFET_ROWS = ["logic_n", "gate_clamp", "gate_pass"]
 
 BAND_GAP = 2000
 TAP_GAP = 400
@@ -165,15 +169,10 @@ class Bias(Cell):
         drawing = Drawing(layout, self.name)
         rows = self.rows()
         made = {name: row.draw(layout, f"{self.name}_{name}") for name, row in rows.items()}
-        gap = tech.rule("difftap.3")
 
         # pfets left to right, their n-tap below
-        placed, x = {}, 0
-        for name in ("replica", "replica_cascode", "vbc_diode", "logic_p"):
-            placed[name] = drawing.place(made[name], x, 0)
-            x = placed[name]["diffusion"].right + gap
-        pfet_right = x - gap
-        pfets = [placed[name]["diffusion"] for name in ("replica", "replica_cascode", "vbc_diode", "logic_p")]
+        placed, pfet_right = place_in_line(drawing, made, PFET_ROWS, 0, 0)
+        pfets = [placed[name]["diffusion"] for name in PFET_ROWS]
         ntap = drawing.place(tap_strip(layout, f"{self.name}_ntap", "n", pfet_right), 0, -TAP_GAP - TAP_HEIGHT)
         drawing.cover("psdm", pfets, tech.IMPLANT_ENCLOSURE)
         well = drawing.cover("nwell", pfets + [ntap["diffusion"]], WELL_ENCLOSURE)
@@ -185,13 +184,11 @@ class Bias(Cell):
                     cascode["d0"].right, min(stack[last].top, cascode["d0"].top))
 
         # nfets right of the well, their p-tap below
-        x = left = well.right + tech.rule("diff/tap.9") + 200
-        for name in ("logic_n", "gate_clamp", "gate_pass"):
-            placed[name] = drawing.place(made[name], x, 0)
-            x = placed[name]["diffusion"].right + gap
-        ptap = drawing.place(tap_strip(layout, f"{self.name}_ptap", "p", x - gap - left), left, -TAP_GAP - TAP_HEIGHT)
-        drawing.cover("nsdm", [placed[name]["diffusion"] for name in ("logic_n", "gate_clamp", "gate_pass")],
-                      tech.IMPLANT_ENCLOSURE)
+        left = well.right + tech.rule("diff/tap.9") + 200
+        nfets, nfet_right = place_in_line(drawing, made, NFET_ROWS, left, 0)
+        placed.update(nfets)
+        ptap = drawing.place(tap_strip(layout, f"{self.name}_ptap", "p", nfet_right - left), left, -TAP_GAP - TAP_HEIGHT)
+        drawing.cover("nsdm", [nfets[name]["diffusion"] for name in NFET_ROWS], tech.IMPLANT_ENCLOSURE)
 
         # rail columns down to the taps
         for name, row in rows.items():
@@ -299,9 +296,3 @@ class Bias(Cell):
         drawing.terminals = {"VDD": vdd, "VSS": rail, **{port: tracks[port] for port in ("IREF", "PD", "VBP", "VBC")}}
         return drawing
 
-
-def gate_centre(terminals, index):
-    """x of the middle of gate index, which its stub lands on."""
-    left = terminals[f"d{index}"].right
-    right = terminals[f"d{index + 1}"].left
-    return (left + right) // 2 // tech.GRID * tech.GRID

@@ -21,7 +21,7 @@ saturation. A plain inverter chain crossed high on the falling data edge
 import klayout.db as kdb
 
 from .. import tech, wire
-from ..device import TAP_HEIGHT, Drawing, Row, tap_strip
+from ..device import TAP_HEIGHT, Drawing, Row, gate_centre, place_in_line, tap_strip
 from ..netlist import Circuit
 from . import Cell
 
@@ -93,23 +93,15 @@ class SwitchPair(Cell):
         drawing = Drawing(layout, self.name)
         rows = self.rows()
         made = {name: row.draw(layout, f"{self.name}_{name}") for name, row in rows.items()}
-        gap = tech.rule("difftap.3")
 
         # nfets left and low, pfets right and high, so that no two drops share an x
-        placed, x = {}, 0
-        for name in NFETS:
-            placed[name] = drawing.place(made[name], x, 0)
-            x = placed[name]["diffusion"].right + gap
-        nfet_right = x - gap
+        placed, nfet_right = place_in_line(drawing, made, NFETS, 0, 0)
         nfet_top = max(box.top for name in NFETS for box in placed[name].values())
         first_track = nfet_top + tech.rule("m1.2") + wire.WIDTH // 2
         track_y = {net: first_track + index * wire.PITCH for index, net in enumerate(TRACKS)}
         lowest_pad = min(box.bottom for name in PFETS for key, box in made[name].terminals.items() if key.startswith("g"))
         pfet_y = track_y[TRACKS[-1]] + wire.WIDTH // 2 + tech.rule("m1.2") - lowest_pad
-        x = nfet_right + REGION_GAP
-        for name in PFETS:
-            placed[name] = drawing.place(made[name], x, pfet_y)
-            x = placed[name]["diffusion"].right + gap
+        placed.update(place_in_line(drawing, made, PFETS, nfet_right + REGION_GAP, pfet_y)[0])
 
         # drops from terminals to the channel tracks, one for each gate pad
         spans = {net: [] for net in TRACKS}
@@ -118,7 +110,7 @@ class SwitchPair(Cell):
             for index, net in enumerate(row.gates):
                 pad = terminals[f"g{index}"]
                 if net in spans and pad not in dropped:
-                    x = row_gate_centre(terminals, index)
+                    x = gate_centre(terminals, index)
                     wire.drop(drawing, x, pad.center().y, track_y[net], along="x")
                     spans[net].append(x)
                     dropped.append(pad)
@@ -164,9 +156,3 @@ class SwitchPair(Cell):
         drawing.terminals["BUS_via"] = kdb.Box(switches["d1"].center().x, bus_y, switches["d1"].center().x, bus_y)
         return drawing
 
-
-def row_gate_centre(terminals, index):
-    """x of the middle of gate index, which its drop lands on."""
-    left = terminals[f"d{index}"].right
-    right = terminals[f"d{index + 1}"].left
-    return (left + right) // 2 // tech.GRID * tech.GRID
