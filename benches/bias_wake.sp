@@ -107,7 +107,7 @@ set held = $curplot
 
 * wake from power-down
 * The operating points above run ngspice's default solver and the
-* transient runs KLU, which takes about a third of the time. With KLU the
+* transient runs KLU, which is about ten times faster here. With KLU the
 * operating point of the extracted cells at ff_hot came out at VBP = 0.23 V
 * and 2.1 mA of supply, against 0.65 V and 0.43 mA with the default
 * solver. So the transient's own start, which KLU solves, must agree with

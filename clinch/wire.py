@@ -57,7 +57,6 @@ def drop(drawing, x, start, end, along="y"):
     via(drawing, x, end, met1="x")
 
 
-
 def track3(drawing, y, left, right):
     """A horizontal met3 wire that covers a via2 pad at either end."""
     left, right = sorted((left, right))

@@ -94,9 +94,9 @@ stack carries a fifth of a unit's current at the unit's gate voltage, with
 a cascode whose gate is at VSS. It is fed by the 3.5 MOhm resistor from
 VBP to VSS. The stack's lowest node, replica5, sits at 0.94 to 1.16 V,
 not at the 1.47 to 1.55 V of a unit source's drain, since the replica's
-cascode has no bias but VSS in power-down. The replica and the resistor stay in place with PD low, where
-the replica's 0.19 uA run at the master's current density and do not move
-VBP.
+cascode has no bias but VSS in power-down. The replica and the resistor
+stay in place with PD low, where the replica's 0.19 uA run at the master's
+current density and do not move VBP.
 
 Every node in power-down, from the same run:
 
@@ -129,8 +129,8 @@ sized long. An accurate keep-alive current needs a reference that runs in
 power-down, which this cell does not have. The stretch row
 `bias_vbp_held_aim` prints the architecture's aim of 5 mV. The gating row
 `bias_vbp_held` is set at 40 mV either way, to catch a broken keep-alive:
-a current off by a factor of two moves VBP by 65 to 75 mV at the unit's
-gm/Id of 9 to 11.
+a current off by a factor of two moves VBP by about ln 2 over the unit's
+gm/Id of 9 to 11, 65 to 75 mV by hand.
 
 ## Wake-up
 
@@ -144,7 +144,7 @@ over its gm. The cell has no timer.
 The wake bench `benches/bias_wake.sp` runs the extracted bias cell with 680
 instances of the extracted unit cell on VBP and VBC, drains at 0.9 V, so
 the kick is in the bench. It takes the operating points with PD low and
-with PD high, then runs 4 us from PD falling and finds the last moment the
+with PD high, then runs 3 us from PD falling and finds the last moment the
 array current leaves 0.1 % of the operating point. From run `bias_wake`
 (`signoff sim signoff/dac.toml bias_wake`, extracted, five corners):
 
@@ -159,16 +159,16 @@ array current leaves 0.1 % of the operating point. From run `bias_wake`
 The mirror's gate is charged once it is within 1 % of its operating
 value, and VBC has fallen once it is within 10 mV of its own. VBC gets
 there 0.43 to 0.48 us after PD falls. That is inside half a microsecond,
-but not well inside as planned, because VBC waits for the
-mirror's gate, which IREF's 4 uA charge through the one diode unit. The recovery
-runs from the kick's lowest point to the end of the wake. The held VBP in
-current terms is the held offset times the unit's gm/Id, positive for a
-current below its operating value. The mirror's gate charges more slowly in the
-extracted cell than in the lumped study below (161 to 236 ns), because
-its wiring along the 268 um row adds to the gates, and the kick comes
-before the gate has fully charged. The wake stays 83 ns or more inside the
-bias row's 1.5 us, and the 2 us of the specification's wake row leave
-0.5 us for the array's wiring and settling.
+but not well inside as planned, because VBC waits for the mirror's gate,
+which IREF's 4 uA charge through the one diode unit. The gate charges more
+slowly in the extracted cell than in the lumped study below (161 to
+236 ns). The wiring of the mirror's 268 um row is the likely cause, but no
+run separated it. At four corners the kick is lowest before the gate has
+fully charged. The recovery runs from the kick's lowest point to the end
+of the wake. The held VBP in current terms is the held offset times the
+unit's gm/Id, positive for a current below its operating value. The wake
+stays 83 ns or more inside the bias row's 1.5 us, and the 2 us of the
+specification's wake row leave 0.5 us for the array's wiring and settling.
 
 ## Choice of the remedy for the kick
 
@@ -221,9 +221,9 @@ The recovery's time constant at tt is compared with C/gm. VBP carries
 1086 unit gates: the array's 680, the master's 400, the bench's replica
 unit and the five keep-alive sources. At the 576 fF of an extracted unit's
 gate (`doc/unit_sizing.md`) that is 626 pF. The master's gm is 400 times
-the unit's gm/Id of 9.32 times its 0.977 uA, 3.64 mS (run `bias_wake`). C/gm is
-172 ns, and the bench's last decade of recovery gives 139 ns, 0.81 of the
-hand figure.
+the unit's gm/Id of 9.32 times its 0.977 uA, 3.64 mS (run `bias_wake`).
+C/gm is 172 ns, and the bench's last decade of recovery gives 139 ns, 0.81
+of the hand figure.
 
 The kick at tt is compared with the gate charge that moves as the sources
 leave triode. At the operating VBP a unit source holds 467.9 fC on its
@@ -238,7 +238,7 @@ separated it.
 ## Solver
 
 The operating points of the wake bench run ngspice's default solver and
-its transient runs KLU, which takes about a third of the time. With KLU
+its transient runs KLU, which is about ten times faster here. With KLU
 the operating point of the extracted cells at ff_hot came out at
 VBP = 0.23 V and 2.1 mA of supply, against 0.65 V and 0.43 mA with the
 default solver (runs of `bias_wake` on an earlier netlist, not kept). With
@@ -249,7 +249,12 @@ and gives no wake time when they differ by 1 mV or more. The default
 solver has its own weakness here: on the final netlist it put VBP at 2.5 V
 at ff_hot (a run of `bias_wake` without first guesses, not kept), so the
 deck sets first guesses of VBP, VBC, ng and IREF with `.nodeset`.
-SOLVER_CHECK
+
+At tt the whole deck was run once more with the default solver for the
+transient too. The wake of 1360.3 ns, the kick of 107.47 mV and the time
+constant of 139.2 ns agree with the KLU run to every printed digit. The
+KLU run took about 3 minutes and the default solver 36 minutes, while
+other runs shared the machine.
 
 ## Layout
 
