@@ -67,14 +67,17 @@ runs ended SIGNOFF OPEN with the same items.
 
 | Cores | Command | Wall time |
 |---|---|---|
-| 8 | `time env HOME=/tmp/emptyhome .ci/run` | EIGHT_CORES |
+| 8 | `time env HOME=/tmp/emptyhome .ci/run` | 5 min 48 s |
 | 2 | `time env HOME=/tmp/emptyhome taskset -c 0,1 .ci/run` | 13 min 15 s |
 
-The two-core run was made at commit 2b318b7, with the bias cell and its
-wake bench. The sign-off reported 781 s for the spec benches, 101 s for
-extraction, 26 s for DRC and 26 s for LVS, and its checks overlap. Pytest
-took 9 s. The wake bench `bias_wake` runs 680 extracted unit cells and the
-extracted bias cell at five corners and takes most of the time: alone,
-with its extraction, it took 21.5 CPU-minutes on 8 cores. Before the bias cell, at commit 1baa1f0, the same
-script took 59 s on two cores. The unit sizing study is not part of CI: it
-took 6 minutes on 8 cores (`python3 benches/unit_sizing.py`).
+The two-core run was made at commit 2b318b7 and the eight-core run at
+commit d15b0b9. The commits between them change comments, documents and
+one refactoring of the row placement, after which the GDS of every cell
+compared equal. On two cores the sign-off reported 781 s for the spec
+benches, 101 s for extraction, 26 s for DRC and 26 s for LVS, and its
+checks overlap. Pytest took 9 s. The wake bench `bias_wake` runs 680
+extracted unit cells and the extracted bias cell at five corners and takes
+most of the time: alone, with its extraction, it took 21.5 CPU-minutes on
+8 cores. Before the bias cell, at commit 1baa1f0, the same script took
+59 s on two cores. The unit sizing study is not part of CI: it took
+6 minutes on 8 cores (`python3 benches/unit_sizing.py`).
