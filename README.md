@@ -72,8 +72,8 @@ runs ended SIGNOFF OPEN with the same items.
 
 The two-core run was made at commit 2b318b7 and the eight-core run at
 commit d15b0b9. The commits between them change comments, documents and
-one refactoring of the row placement, after which the GDS of every cell
-compared equal. On two cores the sign-off reported 781 s for the spec
+one refactoring of the row placement, after which the GDS of the cells it
+touches compared equal. On two cores the sign-off reported 781 s for the spec
 benches, 101 s for extraction, 26 s for DRC and 26 s for LVS, and its
 checks overlap. Pytest took 9 s. The wake bench `bias_wake` runs 680
 extracted unit cells and the extracted bias cell at five corners and takes
