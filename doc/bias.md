@@ -130,7 +130,7 @@ power-down, which this cell does not have. The stretch row
 `bias_vbp_held_aim` prints the architecture's aim of 5 mV. The gating row
 `bias_vbp_held` is set at 40 mV either way, to catch a broken keep-alive:
 a current off by a factor of two moves VBP by about ln 2 over the unit's
-gm/Id of 9 to 11, 65 to 75 mV by hand.
+gm/Id of 9 to 11, which is 65 to 75 mV. That is an estimate, not a run.
 
 ## Wake-up
 
