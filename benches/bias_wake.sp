@@ -76,7 +76,7 @@ Vreplica replica 0 0.9
 * out at VBP = 2.5 V, above the supply, with ngspice's default solver.
 .nodeset v(vbp)=0.6 v(vbc)=0.5 v(xdut.ng)=0.9 v(iref)=0.9
 
-* CPU budget: about 8 minutes a corner with the extracted cells
+* CPU budget: about 4 CPU-minutes a corner with the extracted cells
 
 .control
 
