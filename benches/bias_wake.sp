@@ -81,6 +81,9 @@ Vreplica replica 0 0.9
 .control
 
 * operating point, PD low
+* dac.toml asks for KLU in every run, so the default solver is chosen here
+* again for the two operating points (see the note at the transient).
+option sparse
 op
 let margin_mv = (v(vdd_array) - v(replica_mid) - abs(@m.xreplica_source.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
 let unit_ua = i(vreplica) * 1e6

@@ -75,11 +75,11 @@ def contacts(low, high, size, pitch, enclosure):
     return [start + index * pitch for index in range(count)]
 
 
-def mcon_bar(drawing, left, right, bottom):
+def mcon_bar(drawing, left, right, bottom, pitch=MCON_PITCH):
     """li and met1 along a row of poly contacts whose cuts start at bottom."""
     lift = (PAD_LI_HEIGHT - CONTACT) // 2
     drawing.box("li", left, bottom - lift, right, bottom + CONTACT + lift)
-    cuts = contacts(left, right, CONTACT, MCON_PITCH, rule("m1.5") - rule("791_m1.4"))
+    cuts = contacts(left, right, CONTACT, pitch, rule("m1.5") - rule("791_m1.4"))
     for x in cuts:
         drawing.box("mcon", x, bottom, x + CONTACT, bottom + CONTACT)
     lift = (METAL_PAD - CONTACT) // 2
@@ -231,15 +231,19 @@ def gate_centre(terminals, index):
     return (left + right) // 2 // tech.GRID * tech.GRID
 
 
-def tap_strip(layout, name, kind, length, height=TAP_HEIGHT):
-    """A horizontal tap with contacts to met1. kind 'n' taps an n-well, 'p' the substrate."""
+def tap_strip(layout, name, kind, length, height=TAP_HEIGHT, pitch=None):
+    """A horizontal tap with contacts to met1. kind 'n' taps an n-well, 'p' the substrate.
+
+    The contacts are as dense as the rules allow unless a pitch is given.
+    """
     drawing = Drawing(layout, name)
     drawing.box("tap", 0, 0, length, height)
     grow = tech.IMPLANT_ENCLOSURE
     drawing.box("nsdm" if kind == "n" else "psdm", -grow, -grow, length + grow, height + grow)
     bottom = (height - CONTACT) // 2
-    for x in contacts(0, length, CONTACT, CONTACT_PITCH, rule("licon.7")):
+    for x in contacts(0, length, CONTACT, pitch or CONTACT_PITCH, rule("licon.7")):
         drawing.box("licon", x, bottom, x + CONTACT, bottom + CONTACT)
-    drawing.terminals["tap"] = mcon_bar(drawing, rule("licon.7") - rule("li.5"), length - rule("licon.7") + rule("li.5"), bottom)
+    drawing.terminals["tap"] = mcon_bar(drawing, rule("licon.7") - rule("li.5"), length - rule("licon.7") + rule("li.5"),
+                                        bottom, pitch or MCON_PITCH)
     drawing.terminals["diffusion"] = kdb.Box(0, 0, length, height)
     return drawing

@@ -41,6 +41,14 @@ LAYER = {
     "met3": (70, 20),
     "met3_label": (70, 5),
     "met3_pin": (70, 16),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met4_label": (71, 5),
+    "met4_pin": (71, 16),
+    "via4": (71, 44),
+    "met5": (72, 20),
+    "met5_label": (72, 5),
+    "met5_pin": (72, 16),
     "boundary": (235, 4),
 }
 
@@ -84,6 +92,21 @@ DECK_RULE = {
     "m3.1": 300,          # met3 width
     "m3.2": 300,          # met3 spacing
     "m3.4": 65,           # met3 enclosure of via2
+    "m3.3cd": 400,        # spacing of met3 wider than 3 um
+    "via3.1_a": 200,      # via3 width
+    "via3.2": 200,        # via3 spacing
+    "via3.4": 60,         # met3 enclosure of via3
+    "via3.5": 90,         # met3 enclosure of via3, two adjacent edges
+    "m4.1": 300,          # met4 width
+    "m4.2": 300,          # met4 spacing
+    "m4.3": 65,           # met4 enclosure of via3
+    "m4.5ab": 400,        # spacing of met4 wider than 3 um
+    "via4.1_a": 800,      # via4 width
+    "via4.2": 800,        # via4 spacing
+    "via4.4": 190,        # met4 enclosure of via4
+    "m5.1": 1600,         # met5 width
+    "m5.2": 1600,         # met5 spacing
+    "m5.3": 310,          # met5 enclosure of via4
     "nwell.1": 840,       # nwell width
     "nwell.2a": 1270,     # nwell spacing
 }

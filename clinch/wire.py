@@ -1,6 +1,8 @@
 """Vias and straight wires on fixed widths, for routing inside a cell."""
 
-from .tech import rule
+import math
+
+from .tech import DECK_AREA, GRID, rule
 
 VIA = rule("via.1a_a")
 SIDE = rule("via.4a")
@@ -68,3 +70,42 @@ def stub(drawing, x, start, end, along="y"):
     via(drawing, x, start, met1=along)
     column(drawing, x, start, end)
     via2(drawing, x, end)
+
+
+VIA3 = rule("via3.1_a")
+VIA3_PAD3 = VIA3 + 2 * rule("via3.5")
+
+# A lone via3 pad on met3 is long along y to reach the met3 minimum area.
+VIA3_PAD3_LONG = 2 * GRID * math.ceil(DECK_AREA["m3.6"] * 1e6 / VIA3_PAD3 / (2 * GRID))
+VIA3_PAD4 = VIA3 + 2 * rule("m4.3")
+VIA4 = rule("via4.1_a")
+VIA4_PAD4 = VIA4 + 2 * rule("via4.4")
+VIA4_PAD5 = VIA4 + 2 * rule("m5.3")
+
+
+def square(drawing, layer, x, y, side):
+    half = side // 2
+    return drawing.box(layer, x - half, y - half, x + half, y + half)
+
+
+def via3(drawing, x, y):
+    """A via3 centred at (x, y) with square met3 and met4 pads."""
+    square(drawing, "via3", x, y, VIA3)
+    drawing.box("met3", x - VIA3_PAD3 // 2, y - VIA3_PAD3_LONG // 2, x + VIA3_PAD3 // 2, y + VIA3_PAD3_LONG // 2)
+    square(drawing, "met4", x, y, VIA3_PAD4)
+
+
+def via4(drawing, x, y):
+    """A via4 centred at (x, y) with square met4 and met5 pads."""
+    square(drawing, "via4", x, y, VIA4)
+    square(drawing, "met4", x, y, VIA4_PAD4)
+    square(drawing, "met5", x, y, VIA4_PAD5)
+
+
+def stack(drawing, x, y, top="met4", met1="x"):
+    """Vias from a met1 rail at (x, y), along x unless told, up to met4 or met5."""
+    via(drawing, x, y, met1=met1)
+    via2(drawing, x, y)
+    via3(drawing, x, y)
+    if top == "met5":
+        via4(drawing, x, y)

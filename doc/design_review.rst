@@ -113,8 +113,9 @@ Budgets
      - medium
      - Fault builds use ``make layout``, each bench states its CPU budget,
        the first whole array is timed on two cores.
-     - The CI timing table of ``README.md``, measured for these cells. The
-       array is not built yet: ``clinch:block:dac_array``.
+     - The CI timing table of ``README.md``, measured on two cores with
+       ``dac_array`` in the sign-off. Its extraction is the largest single
+       cost (``doc/dac_array.md``). No bench of the array is in CI yet.
 
 Limits, errors and mode changes
 -------------------------------
@@ -162,7 +163,10 @@ Limits, errors and mode changes
        buses.
      - medium
      - Membership traced from each unit's drain through the layout.
-     - Not built yet: ``clinch:check:placement``.
+     - Not built yet: ``clinch:check:placement``. The array it will read
+       is built (``dac_array``), and each unit's drain reaches its switch
+       pair only through its own jog, spine, channel track and drop
+       (``doc/dac_array.md``).
 
 Second round: the first cells
 -----------------------------
@@ -209,12 +213,16 @@ Second round: the first cells
      - medium
      - ``[spice] options = "klu"``, and fewer operating points per sample
        where the extracted array does not fit.
-     - Not built yet: ``clinch:block:dac_array``. A hazard for that fix was
-       seen on the bias cell: with KLU the operating point of the extracted
-       ``bias`` and 680 units at ff_hot came out at VBP = 0.23 V, and a test
-       stand-in read a supply current of 9 A for 0.2 uA. ``bias_wake`` takes
-       its operating points with the default solver and checks the start of
-       its KLU transient against them (``doc/bias.md``).
+     - ``signoff/dac.toml`` sets ``[spice] options = "klu"`` for every
+       run. A hazard of that fix was seen on the bias cell: with KLU the
+       operating point of the extracted ``bias`` and 680 units at ff_hot
+       came out at VBP = 0.23 V, and a test stand-in read a supply current
+       of 9 A for 0.2 uA. ``bias_wake`` therefore chooses the default
+       solver again for its operating points and checks the start of its
+       KLU transient against them (``doc/bias.md``). The extracted array's
+       run time against the schematic's is in ``README.md``. The fewer
+       operating points per sample belong to the matching benches, which
+       are not built yet: ``dac:spec:s1_sigma_e0*`` and the ratio rows.
 
 Third round: the benches of the binding rows
 --------------------------------------------
@@ -248,8 +256,10 @@ Third round: the benches of the binding rows
      - medium
      - The weights bench prints the largest deviation of a stage-1
        element from the stage-1 mean, held to 0.25 % by our own row.
-     - Not built yet. The weights bench and its ``s1_dev`` row come with
-       the array: ``clinch:block:dac_array`` and ``dac:spec:ratio_12*``.
+     - Not built yet. The weights bench and its ``s1_dev`` row are not
+       written: ``dac:spec:ratio_12*``. The array's first bench
+       (``benches/array_currents.sp``) prints every element current of the
+       extracted array (``doc/dac_array.md``) and gates nothing.
    * - R5
      - A transient bench that takes its final value from its own trace
        hides a slow tail or a start-up boost.

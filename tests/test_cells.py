@@ -4,7 +4,7 @@ import pytest
 from clinch import build, netlist, tech
 from clinch.cells import write
 
-LABEL_LAYERS = ["met1_label", "met2_label", "met3_label"]
+LABEL_LAYERS = ["met1_label", "met2_label", "met3_label", "met4_label", "met5_label"]
 MOS_MODELS = set(netlist.MODEL.values())
 
 

@@ -21,8 +21,11 @@ MARGIN = BAND + tech.rule("diff/tap.9") + 400
 CORNER = 200
 
 
-def ring(drawing, inner, kind):
-    """A closed tap ring whose inner edge is the box inner. Returns its outer box."""
+def ring(drawing, inner, kind, pitch=None):
+    """A closed tap ring whose inner edge is the box inner. Returns its outer box.
+
+    The contacts are as dense as the rules allow unless a pitch is given.
+    """
     outer = inner.enlarged(TAP, TAP)
 
     def band(layer, grow):
@@ -45,8 +48,8 @@ def ring(drawing, inner, kind):
         ("y", inner.bottom, inner.top, inner.right + margin),
     ]
     for axis, low, high, across in sides:
-        for layer, pitch in (("licon", CONTACT_PITCH), ("mcon", MCON_PITCH)):
-            for along in contacts(low, high, CONTACT, pitch, CORNER):
+        for layer, dense in (("licon", CONTACT_PITCH), ("mcon", MCON_PITCH)):
+            for along in contacts(low, high, CONTACT, pitch or dense, CORNER):
                 if axis == "x":
                     drawing.box(layer, along, across, along + CONTACT, across + CONTACT)
                 else:

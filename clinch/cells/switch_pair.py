@@ -121,12 +121,13 @@ class SwitchPair(Cell):
                     spans[net].append(column.center().x)
         tracks = {net: wire.track(drawing, track_y[net], min(xs), max(xs)) for net, xs in spans.items()}
 
-        # element bus between the two switch rows
+        # element bus between the two switch rows, on met3 so that the outputs can leave on met2
         switches, test = placed["switches"], placed["test"]
         bus_y = pfet_y + max(self.switch_width - 200, self.switch_width // 2)
-        wire.via(drawing, switches["d1"].center().x, bus_y)
-        wire.via(drawing, test["d0"].center().x, bus_y)
-        wire.track(drawing, bus_y, switches["d1"].center().x, test["d0"].center().x, "met2")
+        for x in (switches["d1"].center().x, test["d0"].center().x):
+            wire.via(drawing, x, bus_y)
+            wire.via2(drawing, x, bus_y)
+        wire.track3(drawing, bus_y, switches["d1"].center().x, test["d0"].center().x)
 
         # supply taps and their columns
         top = max(placed[name]["diffusion"].top for name in PFETS)

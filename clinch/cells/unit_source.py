@@ -8,6 +8,11 @@ from . import Cell
 WELL_ENCLOSURE = 200
 TAP_GAP = 400
 
+# The body tie carries no current, so a few contacts do. A contact every
+# 0.34 um gave Magic's extraction of the array about 250 resistors a unit
+# on VDD, most of the network that the array's benches solve.
+TAP_CONTACT_PITCH = 3000
+
 
 class UnitSource(Cell):
     ports = ["VDD", "VBP", "VBC", "DRAIN"]
@@ -38,7 +43,8 @@ class UnitSource(Cell):
 
         # body tie below, joined to the source's VDD column
         length = right["diffusion"].right
-        tap = drawing.place(tap_strip(layout, f"{self.name}_tap", "n", length), 0, -TAP_GAP - TAP_HEIGHT)
+        tap = drawing.place(tap_strip(layout, f"{self.name}_tap", "n", length, pitch=TAP_CONTACT_PITCH),
+                            0, -TAP_GAP - TAP_HEIGHT)
         drawing.box("met1", left["d0"].left, tap["tap"].top - 10, left["d0"].right, left["d0"].bottom + 10)
 
         drawing.cover("psdm", [left["diffusion"], right["diffusion"]], tech.IMPLANT_ENCLOSURE)

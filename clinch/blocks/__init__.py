@@ -1,0 +1,1 @@
+"""Blocks built from the cells: the element array and, later, the comparator."""

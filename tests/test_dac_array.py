@@ -1,0 +1,122 @@
+"""The element array block: its netlist, its switch row and its bench."""
+
+import re
+from collections import Counter
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from clinch import route
+from clinch.blocks.dac_array import COLUMNS, ROWS, DacArray, port_names
+from clinch.cells import Book, write
+from clinch.placement import STAGE_UNITS, elements, row_ordered, stage_of
+
+BENCH = Path(__file__).parent.parent / "benches" / "array_currents.sp"
+
+
+@pytest.fixture(scope="module")
+def block():
+    return DacArray()
+
+
+@pytest.fixture(scope="module")
+def written(block, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("dac_array")
+    write(block, folder)
+    layout = kdb.Layout()
+    layout.read(str(folder / "gds" / "dac_array.gds"))
+    return layout
+
+
+def drains(circuit):
+    """Units of the array's netlist by the net of their drain."""
+    array = next(instance.circuit for instance in circuit.instances if instance.name == "units")
+    found = Counter()
+    for instance in array.instances:
+        if instance.circuit.name == "unit_source":
+            found[instance.nets["DRAIN"]] += 1
+        else:
+            found["dummy"] += 1
+    return found
+
+
+def test_units_by_element(block):
+    found = drains(block.circuit())
+    for element in elements():
+        assert found[element] == STAGE_UNITS[stage_of(element)], element
+    assert found["REF"] == 1
+
+
+def test_dummies_fill_the_grid(block):
+    found = drains(block.circuit())
+    assert sum(found.values()) == (COLUMNS + 4) * (ROWS + 4)
+    assert found["dummy"] == (COLUMNS + 4) * (ROWS + 4) - 681
+
+
+def test_one_switch_pair_an_element(block):
+    pairs = {instance.name: instance for instance in block.circuit().instances if instance.name.startswith("switch")}
+    assert len(pairs) == 32
+    for element in elements():
+        pair = pairs[f"switch{element[1:]}"]
+        assert pair.circuit.name == f"switch_pair_s{stage_of(element)}"
+        assert pair.nets["BUS"] == f"bus{element[1:]}"
+        assert pair.nets["D"] == f"D{element[1:]}" and pair.nets["T"] == f"T{element[1:]}"
+
+
+def test_array_buses_reach_the_switch_pairs(block):
+    circuit = block.circuit()
+    array = next(instance for instance in circuit.instances if instance.name == "units")
+    for element in elements():
+        assert array.nets[element] == f"bus{element[1:]}"
+
+
+def test_ports(block):
+    assert block.ports == port_names()
+    assert len(block.ports) == 8 + 64
+    assert len(set(block.ports)) == len(block.ports)
+
+
+def test_no_spine_near_a_drop(block):
+    array = Book().get(block.array)
+    drops = block.drops().values()
+    for xs in array.spines.values():
+        for x in xs:
+            assert min(abs(x - drop) for drop in drops) >= route.DROP_CLEARANCE
+
+
+def test_switch_pairs_aligned_at_the_top(written):
+    top = written.top_cell()
+    tops = [instance.bbox().top for instance in top.each_inst() if instance.cell.name.startswith("switch_pair")]
+    assert len(tops) == 32
+    assert len(set(tops)) == 1
+
+
+def test_row_ordered_copy_has_the_same_units():
+    ordered = DacArray("dac_array_rows", row_ordered(COLUMNS, ROWS))
+    assert drains(ordered.circuit()) == drains(DacArray().circuit())
+
+
+def test_bench_instance_follows_the_ports():
+    text = BENCH.read_text()
+    card = re.search(r"(?ms)^Xdut (.*?)^\+ dac_array", text)[1]
+    nets = card.replace("\n+", " ").split()
+    assert len(nets) == len(port_names())
+    assert nets[:8] == ["vdd", "vss", "iref", "pd", "outp", "outn", "tbus", "ref"]
+    assert nets[8:40] == [f"d{element[1:]}" for element in elements()]
+    assert nets[40:] == [f"t{element[1:]}" for element in elements()]
+
+
+def test_bench_reads_each_element_once():
+    text = BENCH.read_text()
+    for index, element in enumerate(elements()):
+        point, odd = divmod(index, 2)
+        if odd:
+            pattern = rf"^Bd{element[1:]} d{element[1:]} 0 V = .*v\(index\) - {point}\) > 0.5\)$"
+            read = rf"^let {element}_ua = outn_ua\[{point}\]$"
+        else:
+            pattern = rf"^Bt{element[1:]} t{element[1:]} 0 V = .*v\(index\) - {point}\) < 0.5\)$"
+            read = rf"^let {element}_ua = tbus_ua\[{point}\]$"
+        assert re.search(pattern, text, re.M), element
+        assert re.search(read, text, re.M), element
+    assert re.search(r"^dc vindex 0 15 1$", text, re.M)

@@ -1,0 +1,152 @@
+"""Placement of the array's units: counts, symmetry, rings and the row-ordered copy."""
+
+import math
+
+import pytest
+
+from clinch import route
+from clinch.placement import (COLUMN_PITCH, DUMMY, REFERENCE, ROW_PITCH, check_grid, common_centroid, elements,
+                              row_ordered)
+
+COLUMNS = 25
+ROWS = 29
+HALF_COLUMNS = COLUMNS // 2
+HALF_ROWS = ROWS // 2
+
+# Units an element, by stage.
+UNITS = {"s1": 64, "s2": 16, "s3": 4, "s4": 1}
+
+
+@pytest.fixture(scope="module")
+def common():
+    return common_centroid(COLUMNS, ROWS)
+
+
+@pytest.fixture(scope="module")
+def ordered():
+    return row_ordered(COLUMNS, ROWS)
+
+
+def active(column, row):
+    return abs(column) <= HALF_COLUMNS and abs(row) <= HALF_ROWS
+
+
+def distance(position):
+    """Distance of a unit from the centre in nanometres."""
+    return math.hypot(position[0] * COLUMN_PITCH, position[1] * ROW_PITCH)
+
+
+def stage_positions(placement, stage):
+    return [position for element in elements() if element.startswith(f"s{stage}_")
+            for position in placement.positions(element)]
+
+
+# Common centroid: counts and grid
+
+def test_units_per_element(common):
+    assert {element: len(common.positions(element)) for element in elements()} == {
+        element: UNITS[element[:2]] for element in elements()}
+
+
+def test_reference_at_the_centre(common):
+    assert common.positions(REFERENCE) == [(0, 0)]
+
+
+def test_active_grid_is_full(common):
+    empty = [(column, row) for column in range(-HALF_COLUMNS, HALF_COLUMNS + 1)
+             for row in range(-HALF_ROWS, HALF_ROWS + 1) if (column, row) not in common.units]
+    assert empty == []
+
+
+def test_ring_is_dummies(common):
+    assert common.span() == (HALF_COLUMNS + 2, HALF_ROWS + 2)
+    ring = [name for position, name in common.grid() if not active(*position)]
+    assert len(ring) == (COLUMNS + 4) * (ROWS + 4) - COLUMNS * ROWS
+    assert set(ring) == {DUMMY}
+
+
+# Common centroid: symmetry
+
+def test_elements_are_point_symmetric(common):
+    for element in elements():
+        positions = common.positions(element)
+        if len(positions) < 2:
+            continue
+        assert all(common.units.get((-column, -row)) == element for column, row in positions), element
+
+
+def test_centroids_at_the_centre(common):
+    for element in elements():
+        if len(common.positions(element)) >= 2:
+            assert common.centroid(element) == (0, 0), element
+
+
+def test_active_dummies_are_point_symmetric(common):
+    dummies = common.positions(DUMMY)
+    assert dummies
+    assert sorted((-column, -row) for column, row in dummies) == dummies
+
+
+# Common centroid: stages in rings
+
+def test_stage_4_around_the_centre(common):
+    positions = stage_positions(common, 4)
+    assert all(max(abs(column), abs(row)) == 1 for column, row in positions)
+    neighbours = {(column, row) for column in (-1, 0, 1) for row in (-1, 0, 1)} - {(0, 0)}
+    assert len(positions) == 8
+    assert set(positions) == neighbours
+
+
+@pytest.mark.parametrize("inner, outer", [(3, 2), (2, 1)])
+def test_stages_lie_in_rings(common, inner, outer):
+    """The inner stage's farthest unit is no farther out than the outer stage's nearest, within a pitch."""
+    farthest = max(distance(position) for position in stage_positions(common, inner))
+    nearest = min(distance(position) for position in stage_positions(common, outer))
+    assert farthest <= nearest + max(COLUMN_PITCH, ROW_PITCH)
+
+
+# Spine slots
+
+@pytest.mark.parametrize("kind", ["common", "ordered"])
+def test_columns_fit_the_spine_slots(request, kind, capsys):
+    placement = request.getfixturevalue(kind)
+    most = max(len(placement.column_elements(column)) for column in range(-HALF_COLUMNS, HALF_COLUMNS + 1))
+    assert most <= route.SLOTS
+    assert capsys.readouterr() == ("", "")
+
+
+# Row-ordered copy
+
+def test_ordered_keeps_reference_and_dummies(common, ordered):
+    fixed = (REFERENCE, DUMMY)
+    assert ([item for item in ordered.grid() if item[1] in fixed]
+            == [item for item in common.grid() if item[1] in fixed])
+
+
+def test_ordered_units_per_element(common, ordered):
+    assert ({element: len(ordered.positions(element)) for element in elements()}
+            == {element: len(common.positions(element)) for element in elements()})
+
+
+def test_ordered_fills_row_by_row_from_the_top(ordered):
+    walked = [ordered.units[(column, row)] for row in range(HALF_ROWS, -HALF_ROWS - 1, -1)
+              for column in range(-HALF_COLUMNS, HALF_COLUMNS + 1)]
+    expected = [element for element in elements() for _ in range(UNITS[element[:2]])]
+    assert [name for name in walked if name not in (REFERENCE, DUMMY)] == expected
+
+
+# Grid checks
+
+@pytest.mark.parametrize("columns, rows", [(24, 29), (25, 28)])
+def test_even_grid_is_refused(columns, rows):
+    with pytest.raises(ValueError, match="centre"):
+        check_grid(columns, rows)
+
+
+def test_small_grid_is_refused():
+    with pytest.raises(ValueError, match="681 units"):
+        check_grid(25, 27)
+
+
+def test_grid_in_use_passes():
+    check_grid(COLUMNS, ROWS)

@@ -39,7 +39,10 @@ row, a run ends SIGNOFF OPEN at best.
 | `clinch/device.py` | MOS rows and tap strips drawn with klayout.db |
 | `clinch/netlist.py` | SPICE subcircuits of kit devices and of our cells |
 | `clinch/wire.py` | vias and straight wires for routing inside a cell |
-| `clinch/cells/` | unit source, switch pair, guard ring, element slice, current mirror, poly resistor, bias |
+| `clinch/cells/` | unit source, switch pair, guard ring, element slice, current mirror, poly resistor, bias, unit array |
+| `clinch/blocks/` | the element array `dac_array` |
+| `clinch/placement.py` | common-centroid and row-ordered placement of the array's units |
+| `clinch/route.py` | the array's router on fixed tracks |
 | `benches/` | ngspice decks, one per bench, the unit sizing study with its wake stand-in, and the bias study |
 | `signoff/` | `dac.toml`, the locked limits copy, `pending` |
 | `views/` | committed netlists, held equal to the built ones |
@@ -58,6 +61,8 @@ row, a run ends SIGNOFF OPEN at best.
 | `current_mirror_p` | pfet mirror of unit W = 2 um, L = 1 um in the ratio 2 : 4 | the primitive's pfet form |
 | `poly_resistor` | keep-alive resistor of the bias cell: twelve xhigh poly bodies 0.35 by 40 um in series, in a p-tap ring | 3.54 MOhm at tt |
 | `bias` | IREF mirror, a master of 400 units, the VBC diode and the power-down keep-alive | `doc/bias.md` |
+| `dac_array` | the element array: 681 units in a common-centroid grid with 276 dummies, 32 switch pairs, the bias cell and the rings | `doc/dac_array.md` |
+| `dac_array_rows` | the same array with its units in row order, for the gradient study; built, never signed off | `doc/dac_array.md` |
 
 ## CI wall time
 

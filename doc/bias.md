@@ -145,16 +145,19 @@ The wake bench `benches/bias_wake.sp` runs the extracted bias cell with 680
 instances of the extracted unit cell on VBP and VBC, drains at 0.9 V, so
 the kick is in the bench. It takes the operating points with PD low and
 with PD high, then runs 3 us from PD falling and finds the last moment the
-array current leaves 0.1 % of the operating point. From run `bias_wake`
-(`signoff sim signoff/dac.toml bias_wake`, extracted, five corners):
+array current leaves 0.1 % of the operating point. From the sign-off run
+of the array's landing (`signoff run signoff/dac.toml`, whose logs are in
+`build/signoff/dac/spec/bias_wake`, extracted, five corners). The unit's
+tap contacts were thinned in that landing (`doc/dac_array.md`), which moved
+the wake by up to 8 ns and the unit current by up to 6 nA.
 
 | Corner | Gate charged (ns) | VBC within 10 mV (ns) | Kick lowest at (ns) | Kick (mV) | Recovery (ns) | Wake (ns) | Time constant (ns) | Held VBP (mV) | Held VBP in current (%) | PD supply (uA) | Margin (mV) | Unit (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 409 | 446 | 389 | 107.5 | 971 | 1360 | 139.2 | 14.8 | 13.8 | 0.165 | 122.4 | 0.977 |
-| ss_cold | 465 | 484 | 428 | 91.7 | 901 | 1329 | 129.0 | 32.2 | 34.9 | 0.126 | 108.1 | 0.952 |
-| ss_hot | 433 | 454 | 389 | 102.9 | 1022 | 1411 | 147.6 | 21.2 | 17.8 | 0.161 | 136.9 | 0.973 |
-| ff_cold | 345 | 444 | 393 | 111.5 | 886 | 1280 | 123.7 | 9.3 | 10.0 | 0.168 | 104.5 | 0.979 |
-| ff_hot | 399 | 430 | 365 | 128.6 | 1052 | 1417 | 149.0 | -11.4 | -9.5 | 0.214 | 131.7 | 0.992 |
+| tt | 409 | 445 | 389 | 107.4 | 972 | 1361 | 138.9 | 15.4 | 14.3 | 0.165 | 122.5 | 0.982 |
+| ss_cold | 467 | 484 | 428 | 91.6 | 901 | 1329 | 128.3 | 32.6 | 35.3 | 0.126 | 108.3 | 0.958 |
+| ss_hot | 434 | 453 | 389 | 102.8 | 1030 | 1419 | 150.7 | 21.8 | 18.3 | 0.161 | 137.0 | 0.978 |
+| ff_cold | 345 | 444 | 393 | 111.4 | 888 | 1281 | 123.6 | 9.9 | 10.6 | 0.168 | 104.6 | 0.985 |
+| ff_hot | 399 | 430 | 365 | 128.5 | 1052 | 1417 | 148.5 | -10.8 | -9.0 | 0.214 | 131.8 | 0.997 |
 
 The mirror's gate is charged once it is within 1 % of its operating
 value, and VBC has fallen once it is within 10 mV of its own. VBC gets
@@ -167,7 +170,7 @@ run separated it. At four corners the kick is lowest before the gate has
 fully charged. The recovery runs from the kick's lowest point to the end
 of the wake. The held VBP in current terms is the held offset times the
 unit's gm/Id, positive for a current below its operating value. The wake
-stays 83 ns or more inside the bias row's 1.5 us, and the 2 us of the
+stays 80 ns or more inside the bias row's 1.5 us, and the 2 us of the
 specification's wake row leave 0.5 us for the array's wiring and settling.
 
 ## Choice of the remedy for the kick
@@ -221,9 +224,9 @@ The recovery's time constant at tt is compared with C/gm. VBP carries
 1086 unit gates: the array's 680, the master's 400, the bench's replica
 unit and the five keep-alive sources. At the 576 fF of an extracted unit's
 gate (`doc/unit_sizing.md`) that is 626 pF. The master's gm is 400 times
-the unit's gm/Id of 9.32 times its 0.977 uA, 3.64 mS (run `bias_wake`).
-C/gm is 172 ns, and the bench's last decade of recovery gives 139 ns, 0.81
-of the hand figure.
+the unit's gm/Id of 9.30 times its 0.982 uA, 3.65 mS (the sign-off run
+above). C/gm is 171 ns, and the bench's last decade of recovery gives
+139 ns, 0.81 of the hand figure.
 
 The kick at tt is compared with the gate charge that moves as the sources
 leave triode. At the operating VBP a unit source holds 467.9 fC on its
@@ -231,14 +234,17 @@ gate with its drain at VDD and 418.8 fC at its operating drain voltage, a
 difference of 49.1 fC (run `bias_states`, the model's qg of a kit device
 of the unit's size and of the unit cell's source). For the 1081 sources
 that turn on, that is 53.1 pC, or 85 mV on 626 pF. The bench's kick is
-107.5 mV, 1.27 times the hand figure. The master's feed, which pulls VBP
+107.4 mV, 1.26 times the hand figure. The master's feed, which pulls VBP
 down before the cascodes conduct, is a likely part of the rest, but no run
 separated it.
 
 ## Solver
 
 The operating points of the wake bench run ngspice's default solver and
-its transient runs KLU, which is about ten times faster here. With KLU
+its transient runs KLU, which is about ten times faster here. Since the
+array's landing `signoff/dac.toml` asks for KLU in every run, so the deck
+chooses the default solver again with `option sparse` before its first
+operating point. With KLU
 the operating point of the extracted cells at ff_hot came out at
 VBP = 0.23 V and 2.1 mA of supply, against 0.65 V and 0.43 mA with the
 default solver (runs of `bias_wake` on an earlier netlist, not kept). With
@@ -251,7 +257,8 @@ at ff_hot (a run of `bias_wake` without first guesses, not kept), so the
 deck sets first guesses of VBP, VBC, ng and IREF with `.nodeset`.
 
 At tt the whole deck was run once more with the default solver for the
-transient too. The wake of 1360.3 ns, the kick of 107.47 mV and the time
+transient too, on the unit cell as it was before its tap contacts were
+thinned. The wake of 1360.3 ns, the kick of 107.47 mV and the time
 constant of 139.2 ns agree with the KLU run to every printed digit. The
 KLU run took about 3 minutes and the default solver 36 minutes, while
 other runs shared the machine.
