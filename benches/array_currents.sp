@@ -1,9 +1,15 @@
 Array currents: every element's current, two elements to an operating point
 
-* A DC sweep of an index p from 0 to 15 steers element 2p to TBUS, element
-* 2p + 1 to OUTN and every other element to OUTP, with OUTP, OUTN, TBUS
-* and REF held at 0.9 V. Elements are counted stage first, s1_0 at 0 to
-* s4_7 at 31. The full scale is the sum of OUTP, OUTN and TBUS.
+* The parameter point, 0 to 15, steers element 2 point to TBUS, element
+* 2 point + 1 to OUTN and every other element to OUTP, with OUTP, OUTN,
+* TBUS and REF held at 0.9 V, and the run prints those two elements.
+* Elements are counted stage first, s1_0 at 0 to s4_7 at 31. The full
+* scale is the sum of OUTP, OUTN and TBUS. Each point is a run of its own,
+* signoff sim ... --at point=0,1,...,15, so that the points of the
+* extracted array can run side by side.
+
+.param point=0
+.csparam point = {point}
 
 * supplies and inputs
 Vdd vdd 0 {vdd}
@@ -14,74 +20,74 @@ Voutp outp 0 0.9
 Voutn outn 0 0.9
 Vtbus tbus 0 0.9
 Vref ref 0 0.9
-Vindex index 0 0
+Vpoint selected 0 {point}
 
 * bits, low for the odd element of the pair at its index
 Vd1_0 d1_0 0 {vdd}
-Bd1_1 d1_1 0 V = {vdd} * (abs(v(index) - 0) > 0.5)
+Bd1_1 d1_1 0 V = {vdd} * (abs(v(selected) - 0) > 0.5)
 Vd1_2 d1_2 0 {vdd}
-Bd1_3 d1_3 0 V = {vdd} * (abs(v(index) - 1) > 0.5)
+Bd1_3 d1_3 0 V = {vdd} * (abs(v(selected) - 1) > 0.5)
 Vd1_4 d1_4 0 {vdd}
-Bd1_5 d1_5 0 V = {vdd} * (abs(v(index) - 2) > 0.5)
+Bd1_5 d1_5 0 V = {vdd} * (abs(v(selected) - 2) > 0.5)
 Vd1_6 d1_6 0 {vdd}
-Bd1_7 d1_7 0 V = {vdd} * (abs(v(index) - 3) > 0.5)
+Bd1_7 d1_7 0 V = {vdd} * (abs(v(selected) - 3) > 0.5)
 Vd2_0 d2_0 0 {vdd}
-Bd2_1 d2_1 0 V = {vdd} * (abs(v(index) - 4) > 0.5)
+Bd2_1 d2_1 0 V = {vdd} * (abs(v(selected) - 4) > 0.5)
 Vd2_2 d2_2 0 {vdd}
-Bd2_3 d2_3 0 V = {vdd} * (abs(v(index) - 5) > 0.5)
+Bd2_3 d2_3 0 V = {vdd} * (abs(v(selected) - 5) > 0.5)
 Vd2_4 d2_4 0 {vdd}
-Bd2_5 d2_5 0 V = {vdd} * (abs(v(index) - 6) > 0.5)
+Bd2_5 d2_5 0 V = {vdd} * (abs(v(selected) - 6) > 0.5)
 Vd2_6 d2_6 0 {vdd}
-Bd2_7 d2_7 0 V = {vdd} * (abs(v(index) - 7) > 0.5)
+Bd2_7 d2_7 0 V = {vdd} * (abs(v(selected) - 7) > 0.5)
 Vd3_0 d3_0 0 {vdd}
-Bd3_1 d3_1 0 V = {vdd} * (abs(v(index) - 8) > 0.5)
+Bd3_1 d3_1 0 V = {vdd} * (abs(v(selected) - 8) > 0.5)
 Vd3_2 d3_2 0 {vdd}
-Bd3_3 d3_3 0 V = {vdd} * (abs(v(index) - 9) > 0.5)
+Bd3_3 d3_3 0 V = {vdd} * (abs(v(selected) - 9) > 0.5)
 Vd3_4 d3_4 0 {vdd}
-Bd3_5 d3_5 0 V = {vdd} * (abs(v(index) - 10) > 0.5)
+Bd3_5 d3_5 0 V = {vdd} * (abs(v(selected) - 10) > 0.5)
 Vd3_6 d3_6 0 {vdd}
-Bd3_7 d3_7 0 V = {vdd} * (abs(v(index) - 11) > 0.5)
+Bd3_7 d3_7 0 V = {vdd} * (abs(v(selected) - 11) > 0.5)
 Vd4_0 d4_0 0 {vdd}
-Bd4_1 d4_1 0 V = {vdd} * (abs(v(index) - 12) > 0.5)
+Bd4_1 d4_1 0 V = {vdd} * (abs(v(selected) - 12) > 0.5)
 Vd4_2 d4_2 0 {vdd}
-Bd4_3 d4_3 0 V = {vdd} * (abs(v(index) - 13) > 0.5)
+Bd4_3 d4_3 0 V = {vdd} * (abs(v(selected) - 13) > 0.5)
 Vd4_4 d4_4 0 {vdd}
-Bd4_5 d4_5 0 V = {vdd} * (abs(v(index) - 14) > 0.5)
+Bd4_5 d4_5 0 V = {vdd} * (abs(v(selected) - 14) > 0.5)
 Vd4_6 d4_6 0 {vdd}
-Bd4_7 d4_7 0 V = {vdd} * (abs(v(index) - 15) > 0.5)
+Bd4_7 d4_7 0 V = {vdd} * (abs(v(selected) - 15) > 0.5)
 
 * test selects, high for the even element of the pair at its index
-Bt1_0 t1_0 0 V = {vdd} * (abs(v(index) - 0) < 0.5)
+Bt1_0 t1_0 0 V = {vdd} * (abs(v(selected) - 0) < 0.5)
 Vt1_1 t1_1 0 0
-Bt1_2 t1_2 0 V = {vdd} * (abs(v(index) - 1) < 0.5)
+Bt1_2 t1_2 0 V = {vdd} * (abs(v(selected) - 1) < 0.5)
 Vt1_3 t1_3 0 0
-Bt1_4 t1_4 0 V = {vdd} * (abs(v(index) - 2) < 0.5)
+Bt1_4 t1_4 0 V = {vdd} * (abs(v(selected) - 2) < 0.5)
 Vt1_5 t1_5 0 0
-Bt1_6 t1_6 0 V = {vdd} * (abs(v(index) - 3) < 0.5)
+Bt1_6 t1_6 0 V = {vdd} * (abs(v(selected) - 3) < 0.5)
 Vt1_7 t1_7 0 0
-Bt2_0 t2_0 0 V = {vdd} * (abs(v(index) - 4) < 0.5)
+Bt2_0 t2_0 0 V = {vdd} * (abs(v(selected) - 4) < 0.5)
 Vt2_1 t2_1 0 0
-Bt2_2 t2_2 0 V = {vdd} * (abs(v(index) - 5) < 0.5)
+Bt2_2 t2_2 0 V = {vdd} * (abs(v(selected) - 5) < 0.5)
 Vt2_3 t2_3 0 0
-Bt2_4 t2_4 0 V = {vdd} * (abs(v(index) - 6) < 0.5)
+Bt2_4 t2_4 0 V = {vdd} * (abs(v(selected) - 6) < 0.5)
 Vt2_5 t2_5 0 0
-Bt2_6 t2_6 0 V = {vdd} * (abs(v(index) - 7) < 0.5)
+Bt2_6 t2_6 0 V = {vdd} * (abs(v(selected) - 7) < 0.5)
 Vt2_7 t2_7 0 0
-Bt3_0 t3_0 0 V = {vdd} * (abs(v(index) - 8) < 0.5)
+Bt3_0 t3_0 0 V = {vdd} * (abs(v(selected) - 8) < 0.5)
 Vt3_1 t3_1 0 0
-Bt3_2 t3_2 0 V = {vdd} * (abs(v(index) - 9) < 0.5)
+Bt3_2 t3_2 0 V = {vdd} * (abs(v(selected) - 9) < 0.5)
 Vt3_3 t3_3 0 0
-Bt3_4 t3_4 0 V = {vdd} * (abs(v(index) - 10) < 0.5)
+Bt3_4 t3_4 0 V = {vdd} * (abs(v(selected) - 10) < 0.5)
 Vt3_5 t3_5 0 0
-Bt3_6 t3_6 0 V = {vdd} * (abs(v(index) - 11) < 0.5)
+Bt3_6 t3_6 0 V = {vdd} * (abs(v(selected) - 11) < 0.5)
 Vt3_7 t3_7 0 0
-Bt4_0 t4_0 0 V = {vdd} * (abs(v(index) - 12) < 0.5)
+Bt4_0 t4_0 0 V = {vdd} * (abs(v(selected) - 12) < 0.5)
 Vt4_1 t4_1 0 0
-Bt4_2 t4_2 0 V = {vdd} * (abs(v(index) - 13) < 0.5)
+Bt4_2 t4_2 0 V = {vdd} * (abs(v(selected) - 13) < 0.5)
 Vt4_3 t4_3 0 0
-Bt4_4 t4_4 0 V = {vdd} * (abs(v(index) - 14) < 0.5)
+Bt4_4 t4_4 0 V = {vdd} * (abs(v(selected) - 14) < 0.5)
 Vt4_5 t4_5 0 0
-Bt4_6 t4_6 0 V = {vdd} * (abs(v(index) - 15) < 0.5)
+Bt4_6 t4_6 0 V = {vdd} * (abs(v(selected) - 15) < 0.5)
 Vt4_7 t4_7 0 0
 
 Xdut vdd vss iref pd outp outn tbus ref
@@ -95,65 +101,117 @@ Xdut vdd vss iref pd outp outn tbus ref
 + t4_0 t4_1 t4_2 t4_3 t4_4 t4_5 t4_6 t4_7
 + dac_array
 
-* first guesses of the bias
+* first guesses of the bias and of every element's bus
+* From ngspice's own start, Newton falls into a cycle of three in the unit
+* sources and the buses, with the sources' middle nodes near 30 V, and
+* every point needs gmin stepping: 303 iterations at point 5 of the
+* schematic. With the buses set near their operating values it takes 29.
+* Newton then stops within ngspice's default vntol of 1 uV, which on VBP
+* is about 6 ppm of the current.
 .nodeset v(xdut.vbp)=0.6 v(xdut.vbc)=0.5 v(iref)=0.9
+.nodeset v(xdut.bus1_0)=1.07 v(xdut.bus1_1)=1.07 v(xdut.bus1_2)=1.07 v(xdut.bus1_3)=1.07 v(xdut.bus1_4)=1.07 v(xdut.bus1_5)=1.07 v(xdut.bus1_6)=1.07 v(xdut.bus1_7)=1.07
+.nodeset v(xdut.bus2_0)=1.06 v(xdut.bus2_1)=1.06 v(xdut.bus2_2)=1.06 v(xdut.bus2_3)=1.06 v(xdut.bus2_4)=1.06 v(xdut.bus2_5)=1.06 v(xdut.bus2_6)=1.06 v(xdut.bus2_7)=1.06
+.nodeset v(xdut.bus3_0)=1.03 v(xdut.bus3_1)=1.03 v(xdut.bus3_2)=1.03 v(xdut.bus3_3)=1.03 v(xdut.bus3_4)=1.03 v(xdut.bus3_5)=1.03 v(xdut.bus3_6)=1.03 v(xdut.bus3_7)=1.03
+.nodeset v(xdut.bus4_0)=0.97 v(xdut.bus4_1)=0.97 v(xdut.bus4_2)=0.97 v(xdut.bus4_3)=0.97 v(xdut.bus4_4)=0.97 v(xdut.bus4_5)=0.97 v(xdut.bus4_6)=0.97 v(xdut.bus4_7)=0.97
 
-* Every operating point of the array needs gmin stepping, even from the
-* point before it, so the first Newton iterations are skipped.
-.option noopiter
 
-* CPU budget: CPU_BUDGET
+* CPU budget: a point of the schematic takes 12 s of one core, 9.5 s of it
+* reading the netlist, so the 16 points take about 3 CPU-minutes a corner.
+* The extracted array is read in 40 s, and its operating point does not
+* converge yet (doc/dac_array.md).
 
 .control
-dc vindex 0 15 1
+op
 let tbus_ua = i(vtbus) * 1e6
 let outn_ua = i(voutn) * 1e6
-let all_ua = (i(voutp) + i(voutn) + i(vtbus)) * 1e6
 
-* each element on the test bus or on OUTN
-let s1_0_ua = tbus_ua[0]
-let s1_1_ua = outn_ua[0]
-let s1_2_ua = tbus_ua[1]
-let s1_3_ua = outn_ua[1]
-let s1_4_ua = tbus_ua[2]
-let s1_5_ua = outn_ua[2]
-let s1_6_ua = tbus_ua[3]
-let s1_7_ua = outn_ua[3]
-let s2_0_ua = tbus_ua[4]
-let s2_1_ua = outn_ua[4]
-let s2_2_ua = tbus_ua[5]
-let s2_3_ua = outn_ua[5]
-let s2_4_ua = tbus_ua[6]
-let s2_5_ua = outn_ua[6]
-let s2_6_ua = tbus_ua[7]
-let s2_7_ua = outn_ua[7]
-let s3_0_ua = tbus_ua[8]
-let s3_1_ua = outn_ua[8]
-let s3_2_ua = tbus_ua[9]
-let s3_3_ua = outn_ua[9]
-let s3_4_ua = tbus_ua[10]
-let s3_5_ua = outn_ua[10]
-let s3_6_ua = tbus_ua[11]
-let s3_7_ua = outn_ua[11]
-let s4_0_ua = tbus_ua[12]
-let s4_1_ua = outn_ua[12]
-let s4_2_ua = tbus_ua[13]
-let s4_3_ua = outn_ua[13]
-let s4_4_ua = tbus_ua[14]
-let s4_5_ua = outn_ua[14]
-let s4_6_ua = tbus_ua[15]
-let s4_7_ua = outn_ua[15]
-print s1_0_ua s1_1_ua s1_2_ua s1_3_ua s1_4_ua s1_5_ua s1_6_ua s1_7_ua
-print s2_0_ua s2_1_ua s2_2_ua s2_3_ua s2_4_ua s2_5_ua s2_6_ua s2_7_ua
-print s3_0_ua s3_1_ua s3_2_ua s3_3_ua s3_4_ua s3_5_ua s3_6_ua s3_7_ua
-print s4_0_ua s4_1_ua s4_2_ua s4_3_ua s4_4_ua s4_5_ua s4_6_ua s4_7_ua
+* the two elements of this point
+if $&point = 0
+  let s1_0_ua = tbus_ua
+  let s1_1_ua = outn_ua
+  print s1_0_ua s1_1_ua
+end
+if $&point = 1
+  let s1_2_ua = tbus_ua
+  let s1_3_ua = outn_ua
+  print s1_2_ua s1_3_ua
+end
+if $&point = 2
+  let s1_4_ua = tbus_ua
+  let s1_5_ua = outn_ua
+  print s1_4_ua s1_5_ua
+end
+if $&point = 3
+  let s1_6_ua = tbus_ua
+  let s1_7_ua = outn_ua
+  print s1_6_ua s1_7_ua
+end
+if $&point = 4
+  let s2_0_ua = tbus_ua
+  let s2_1_ua = outn_ua
+  print s2_0_ua s2_1_ua
+end
+if $&point = 5
+  let s2_2_ua = tbus_ua
+  let s2_3_ua = outn_ua
+  print s2_2_ua s2_3_ua
+end
+if $&point = 6
+  let s2_4_ua = tbus_ua
+  let s2_5_ua = outn_ua
+  print s2_4_ua s2_5_ua
+end
+if $&point = 7
+  let s2_6_ua = tbus_ua
+  let s2_7_ua = outn_ua
+  print s2_6_ua s2_7_ua
+end
+if $&point = 8
+  let s3_0_ua = tbus_ua
+  let s3_1_ua = outn_ua
+  print s3_0_ua s3_1_ua
+end
+if $&point = 9
+  let s3_2_ua = tbus_ua
+  let s3_3_ua = outn_ua
+  print s3_2_ua s3_3_ua
+end
+if $&point = 10
+  let s3_4_ua = tbus_ua
+  let s3_5_ua = outn_ua
+  print s3_4_ua s3_5_ua
+end
+if $&point = 11
+  let s3_6_ua = tbus_ua
+  let s3_7_ua = outn_ua
+  print s3_6_ua s3_7_ua
+end
+if $&point = 12
+  let s4_0_ua = tbus_ua
+  let s4_1_ua = outn_ua
+  print s4_0_ua s4_1_ua
+end
+if $&point = 13
+  let s4_2_ua = tbus_ua
+  let s4_3_ua = outn_ua
+  print s4_2_ua s4_3_ua
+end
+if $&point = 14
+  let s4_4_ua = tbus_ua
+  let s4_5_ua = outn_ua
+  print s4_4_ua s4_5_ua
+end
+if $&point = 15
+  let s4_6_ua = tbus_ua
+  let s4_7_ua = outn_ua
+  print s4_6_ua s4_7_ua
+end
 
-* full scale, its spread over the sweep, and the reference unit
-let fs_ua = mean(all_ua)
-let fs_spread_ua = vecmax(all_ua) - vecmin(all_ua)
+* full scale and the reference unit
+let fs_ua = (i(voutp) + i(voutn) + i(vtbus)) * 1e6
 let unit_ua = fs_ua / 680
-let ref_ua = mean(i(vref)) * 1e6
-print fs_ua fs_spread_ua unit_ua ref_ua
+let ref_ua = i(vref) * 1e6
+print fs_ua unit_ua ref_ua
 .endc
 
 .end

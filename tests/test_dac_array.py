@@ -112,11 +112,18 @@ def test_bench_reads_each_element_once():
     for index, element in enumerate(elements()):
         point, odd = divmod(index, 2)
         if odd:
-            pattern = rf"^Bd{element[1:]} d{element[1:]} 0 V = .*v\(index\) - {point}\) > 0.5\)$"
-            read = rf"^let {element}_ua = outn_ua\[{point}\]$"
+            pattern = rf"^Bd{element[1:]} d{element[1:]} 0 V = .*v\(selected\) - {point}\) > 0.5\)$"
+            read = rf"^if \$&point = {point}\n  let \w+ = tbus_ua\n  let {element}_ua = outn_ua$"
         else:
-            pattern = rf"^Bt{element[1:]} t{element[1:]} 0 V = .*v\(index\) - {point}\) < 0.5\)$"
-            read = rf"^let {element}_ua = tbus_ua\[{point}\]$"
+            pattern = rf"^Bt{element[1:]} t{element[1:]} 0 V = .*v\(selected\) - {point}\) < 0.5\)$"
+            read = rf"^if \$&point = {point}\n  let {element}_ua = tbus_ua$"
         assert re.search(pattern, text, re.M), element
         assert re.search(read, text, re.M), element
-    assert re.search(r"^dc vindex 0 15 1$", text, re.M)
+    assert re.search(r"^Vpoint selected 0 \{point\}$", text, re.M)
+
+
+def test_bench_sets_every_bus():
+    text = BENCH.read_text()
+    guesses = " ".join(line for line in text.splitlines() if line.startswith(".nodeset"))
+    for element in elements():
+        assert re.search(rf"v\(xdut\.bus{element[1:]}\)=\d", guesses), element
