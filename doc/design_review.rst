@@ -259,7 +259,8 @@ Third round: the benches of the binding rows
      - Not built yet. The weights bench and its ``s1_dev`` row are not
        written: ``dac:spec:ratio_12*``. The array's first bench
        (``benches/array_currents.sp``) prints every element current of the
-       extracted array (``doc/dac_array.md``) and gates nothing.
+       schematic and gates nothing. On the extracted array its operating
+       point does not converge yet (R7, ``doc/dac_array.md``).
    * - R5
      - A transient bench that takes its final value from its own trace
        hides a slow tail or a start-up boost.
@@ -295,3 +296,48 @@ The wake with the resized unit
        loads VBP with 680 extracted unit cells, so the kick is in the bench,
        and the row ``bias_wake`` holds at five corners (``doc/bias.md``).
        The array's wake row is not built yet: ``dac:spec:wake*``.
+
+Fourth round: the drawn array
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R7
+     - The extracted array cannot be simulated. Its supply networks come
+       out dense and badly conditioned, and every point of its bench needs
+       gmin stepping.
+     - high
+     - Supply wiring redrawn so that its extraction is a sparse chain of
+       low-value resistors, and benches that converge from a known state.
+     - Not answered yet, and no pending row holds it. The first bench now
+       gives every bus a first guess, which takes a schematic point from
+       303 Newton iterations to 29, but the extracted array's first point
+       at tt had not converged after 45 minutes (``doc/dac_array.md``,
+       ``README.md``).
+   * - R8
+     - Stage 1 is dealt to its elements in wedges, so second-order
+       gradients become element error of 0.33 to 0.41 % per millivolt.
+     - medium
+     - Pairs dealt round-robin by angle, stages sharing their radii, and a
+       table of each stage's sensitivity to second-order gradients.
+     - Not answered yet, and no pending row holds the table. The
+       placement still deals in wedges. The gradient study, pending as
+       ``clinch:study:gradient``, is planned with linear gradients only.
+   * - R9
+     - The extracted wiring takes about 10 mV of a stage-1 stack's 16 mV
+       of room at ss 85 C, and the bias master sits 1.3 mV below the array.
+     - medium
+     - The straps stand, since the full-scale change on the extracted
+       array is 0.033 % against 0.034 % on the schematic. The pins go to
+       the stage-1 end where a redraw allows, and the master and the array
+       are fed from one point or the gain error is said plainly.
+     - Not answered yet. The compliance row ``dac:spec:fs_change*`` is
+       pending, and ``doc/dac_array.md`` gives the master's supply drop as
+       the review measured it.

@@ -72,17 +72,39 @@ runs ended SIGNOFF OPEN with the same items.
 
 | Cores | Command | Wall time |
 |---|---|---|
-| 8 | `time env HOME=/tmp/emptyhome .ci/run` | 5 min 48 s |
-| 2 | `time env HOME=/tmp/emptyhome taskset -c 0,1 .ci/run` | 13 min 15 s |
+| 8 | `time env HOME=/tmp/emptyhome .ci/run` | 9 min 44 s |
+| 2 | `time env HOME=/tmp/emptyhome taskset -c 0,1 .ci/run` | 24 min 24 s |
 
-The two-core run was made at commit 2b318b7 and the eight-core run at
-commit d15b0b9. The commits between them change comments, documents and
-one refactoring of the row placement, after which the GDS of the cells it
-touches compared equal. On two cores the sign-off reported 781 s for the spec
-benches, 101 s for extraction, 26 s for DRC and 26 s for LVS, and its
-checks overlap. Pytest took 9 s. The wake bench `bias_wake` runs 680
-extracted unit cells and the extracted bias cell at five corners and takes
-most of the time: alone, with its extraction, it took 21.5 CPU-minutes on
-8 cores. Before the bias cell, at commit 1baa1f0, the same script took
-59 s on two cores. The unit sizing study is not part of CI: it took
-6 minutes on 8 cores (`python3 benches/unit_sizing.py`).
+Both runs were made at commit 58f543a, with no other work on the machine.
+On two cores the sign-off reported the times below, and its checks
+overlap. Pytest took 19 s. No bench of the array is in CI yet. The unit
+sizing study is not part of CI: it took 6 minutes on 8 cores
+(`python3 benches/unit_sizing.py`).
+
+| Check | Two cores, before the array (2b318b7) | Two cores, with the array (58f543a) |
+|---|---|---|
+| drc | 26 s | 130 s |
+| lvs | 26 s | 193 s |
+| pex | 101 s | 720 s |
+| spec | 781 s | 1436 s |
+| whole `.ci/run` | 13 min 15 s | 24 min 24 s |
+
+`signoff extract signoff/dac.toml dac_array` alone took 7 min 15 s on one
+core.
+
+## Run time of the array's bench
+
+The first bench of the array, `benches/array_currents.sp`, reads two
+elements in each of 16 operating points, one run a point. It was run at tt
+with `signoff sim signoff/dac.toml array_currents --corner tt --at
+point=...`, once with `--schematic`. The reading time was taken from the
+same deck with its control section cut to one echo. Each run was timed on
+one thread with the deck, header and netlist that `signoff sim` wrote,
+while other runs held other cores.
+
+| Netlist | Devices, resistors, capacitors | Reading | One point, reading included | 16 points |
+|---|---|---|---|---|
+| schematic | 3,428, 0, 0 | 9.5 s, 2.8 GB | 11.9 s | 1 min 3 s on 8 cores |
+| extracted | 3,428, 179,446, 38,937 | 40 s, 3.0 GB | not converged after 45 min | none |
+
+The extracted array gives no element current yet (`doc/dac_array.md`).

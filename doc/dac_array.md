@@ -73,12 +73,94 @@ passing under the VBP strap on met2.
 Every active unit has a via stack from its tap rail to a met4 stripe along
 its row, and met5 straps over the dummy columns at both ends feed the
 stripes. The met5 strap along the top joins them and a met4 stripe over the
-bias cell's supply column, so that the master and the array take VDD from
-one point. A mesh of met4 and met5 over the whole array was drawn first. It
+bias cell's supply column, so that the master and the array are fed from
+one strap. A mesh of met4 and met5 over the whole array was drawn first. It
 passed DRC and LVS, but after extraction VDD held 398,000 resistors among
 5,948 nodes, because signoff folds each star of the network into a mesh,
 and one operating point of the extracted block ran for more than ten
-minutes without converging. Rows fed from their ends keep the network a
-chain.
+minutes without converging. Rows fed from their ends were drawn to keep
+the network a chain. With fewer tap contacts as well (Sign-off below) VDD
+came to a third of the mesh's resistors, but the extracted block still
+does not converge (First bench below).
+
+## Supply drop
+
+The supply drop across the array was estimated from the drawn stripes. A
+row's met4 stripe of 6 um is about 2.5 Ohm end to end and carries about
+25 uA fed from both ends, which leaves about 8 uV at its middle. Each met5
+end strap of 20 um carries half the array's current down about 310 um from
+the top strap, about 0.44 Ohm, so the bottom rows sit about 75 uV below the
+top ones. That part is nearly linear in the row and cancels in the common
+centroid, and what does not cancel is about 20 uV, 0.02 % of a unit's
+current at gm/Id = 10. We have not checked the estimate against the
+extracted network. The design review's fourth round (R9) solved that
+network with the bias and found VDD within 6 uV between stages, but the
+bias master 1.3 mV below the array, which runs the array about 1.2 % above
+the master's current. That gain error is not answered yet.
 
 ## Sign-off
+
+`dac_array` is listed in `signoff/dac.toml` with `parasitics = "rc"` and
+passes lock, drc, lvs and pex in `signoff run`. The extracted netlist that
+`signoff sim` hands ngspice holds 3,428 devices, 179,446 resistors and
+38,937 capacitors, 132,698 of the resistors on VDD and 14,673 on VSS.
+
+The unit's tap and the rings were first drawn with a contact every
+0.34 um. The extracted VDD then held 372,736 resistors after the row
+stripes had replaced the mesh, because each contact is a node of the
+network, and about 250 of them sat in each unit's tap. A contact every
+3 um in the unit's tap and in both rings halved the extraction's time and
+cut VDD to the figure above. The taps carry no current, so the change
+moves no device, and the sign-off of the changed cells passed with the
+rest. The network is still too dense for ngspice, as the next section
+shows.
+
+## First bench
+
+`benches/array_currents.sp` reads every element current before the
+matching benches are written. Its parameter `point`, 0 to 15, steers
+element 2 point to TBUS and element 2 point + 1 to OUTN, with every other
+element on OUTP and all outputs and REF held at 0.9 V, so that one
+operating point reads two elements and 16 runs read all 32. The full scale
+is the sum of the three outputs. Each point is a run of its own, so that
+the points of the extracted array can run side by side.
+
+From ngspice's own start, Newton falls into a cycle of three in the unit
+sources and the element buses, with the sources' middle nodes near 30 V,
+so that every operating point needs gmin stepping. At point 5 of the
+schematic that took 303 Newton iterations. A DC sweep gave no relief,
+since each of its points started afresh. With a first guess of every bus
+near its operating value the same point converges in 29 iterations, and
+its currents agree with the stepped solution to 6 ppm, the size of
+ngspice's default vntol of 1 uV on VBP.
+
+The schematic's figures at tt come from `signoff sim signoff/dac.toml
+array_currents --corner tt --schematic --at point=0,1,...,15`. Elements
+of one stage read the same current to every printed digit, since the
+schematic carries no wiring and no mismatch.
+
+| Figure | Schematic at tt |
+|---|---|
+| Stage-1 element | 61.968 uA |
+| Stage-2 element | 15.492 uA |
+| Stage-3 element | 3.8731 uA |
+| Stage-4 element | 0.96835 uA |
+| Reference unit | 0.96835 uA |
+| Full scale | 658.41 uA |
+| Mean unit current (full scale over 680) | 0.96825 uA |
+
+A stage-1 element is 64 times the reference unit less 0.01 %, the effect
+of its bus sitting at a different voltage, and the ratios come to 4.0000,
+3.9999 and 3.9997 from stage 1 down. The mean unit current of 0.968 uA
+follows from the master's own current at tt, 387.4 uA instead of 400 uA
+(`doc/bias.md`).
+
+The extracted array gives no figure yet. `signoff sim ... --corner tt --at
+point=0` read the netlist and went into gmin stepping on its first
+operating point, and the same deck run alone with ngspice had not
+converged after 45 minutes, when it was stopped. The comparison of
+one element between the extracted and the schematic netlist is therefore
+missing. The design review's fourth round (R7) traced the same failure to
+the conditioning of the extracted supply networks and to benches whose
+every point needs gmin stepping, and the redraw of the supply that it asks
+for comes before any row is measured on the array.

@@ -69,7 +69,9 @@ tracks (T, D, db, gt, gp and gn). Each gate and each driven diffusion drops
 to its track on met2. Because the nfets and the pfets occupy different
 columns, no two drops share an x, and the diffusions of the driver rows are
 widened so that neighbouring drops keep their spacing. The two switch rows
-share the bus through a met2 strap at their top.
+share the bus through a met3 strap at their top, which leaves met2 free
+for the outputs to rise to the array's output straps (`doc/dac_array.md`).
+The strap was on met2 until the array's landing.
 
 ## Results
 
@@ -78,8 +80,9 @@ source of its element current, holds both outputs at 1.3 V, toggles D and
 measures the on-switch drop once settled, the voltage at which gp and gn
 cross on both edges, and the highest bus voltage while the element is
 steered, above its settled level. The figures are from the extracted
-netlists in the sign-off run of this landing (`make`, which writes
-`build/signoff/dac/spec/values.csv`).
+netlists in the sign-off run of commit 58f543a (`signoff run
+signoff/dac.toml`, which writes `build/signoff/dac/spec/values.csv`), with
+the bus strap on met3.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -90,9 +93,9 @@ netlists in the sign-off run of this landing (`make`, which writes
 | gate_crossing_s1 (mV) | 300 | 9.9 | 5.2 | 13.3 | 6.8 | 17.8 |
 | gate_crossing_s4 (mV) | 300 | 12.2 | 8.8 | 14.6 | 9.7 | 16.3 |
 | bus_glitch_s1 (mV) | 50 | 3.8 | 5.8 | 4.2 | 3.7 | 3.1 |
-| bus_glitch_s4 (mV) | 50 | 8.1 | 9.5 | 9.6 | 7.4 | 7.2 |
+| bus_glitch_s4 (mV) | 50 | 8.3 | 9.8 | 9.9 | 7.2 | 7.4 |
 
-Stages 2 and 3 cross between 5 and 16 mV and glitch by at most 10.3 mV.
+Stages 2 and 3 cross between 6 and 16 mV and glitch by at most 10.5 mV.
 The drop, crossing and glitch limits are our own. The drop limit is the
 switch's share of the 0.5 V stack at OUTP = 1.3 V. The crossing limit keeps
 both switches well on while the element changes sides, and the glitch limit
