@@ -112,8 +112,8 @@ network, and about 250 of them sat in each unit's tap. A contact every
 3 um in the unit's tap and in both rings halved the extraction's time and
 cut VDD to the figure above. The taps carry no current, so the change
 moves no device, and the sign-off of the changed cells passed with the
-rest. The network is still too dense for ngspice, as the next section
-shows.
+rest. ngspice still does not solve the extracted block, as the next
+section shows.
 
 ## First bench
 
@@ -149,8 +149,8 @@ schematic carries no wiring and no mismatch.
 | Full scale | 658.41 uA |
 | Mean unit current (full scale over 680) | 0.96825 uA |
 
-A stage-1 element is 64 times the reference unit less 0.01 %, the effect
-of its bus sitting at a different voltage, and the ratios come to 4.0000,
+A stage-1 element is 64 times the reference unit less 0.01 %, which we
+have not traced to its cause, and the ratios come to 4.0000,
 3.9999 and 3.9997 from stage 1 down. The mean unit current of 0.968 uA
 follows from the master's own current at tt, 387.4 uA instead of 400 uA
 (`doc/bias.md`).
