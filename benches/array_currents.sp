@@ -106,19 +106,30 @@ Xdut vdd vss iref pd outp outn tbus ref
 * sources and the buses, with the sources' middle nodes near 30 V, and
 * every point needs gmin stepping: 303 iterations at point 5 of the
 * schematic. With the buses set near their operating values it takes 29.
-* Newton then stops within ngspice's default vntol of 1 uV, which on VBP
-* is about 6 ppm of the current.
-.nodeset v(xdut.vbp)=0.6 v(xdut.vbc)=0.5 v(iref)=0.9
+* VBP lies between 0.48 V at ss_cold and 0.65 V at ff_hot. A guess of
+* 0.6 V took the extracted array at both cold corners into gmin stepping,
+* and one of 0.55 V converges without it at every corner but ff_cold.
+* Newton stops once every node
+* moves less than reltol of its voltage, so two runs from different guesses
+* differ by up to about 80 ppm in every current alike, which leaves ratios
+* and currents referred to the full scale unchanged.
+.nodeset v(xdut.vbp)=0.55 v(xdut.vbc)=0.45 v(iref)=0.9
 .nodeset v(xdut.bus1_0)=1.07 v(xdut.bus1_1)=1.07 v(xdut.bus1_2)=1.07 v(xdut.bus1_3)=1.07 v(xdut.bus1_4)=1.07 v(xdut.bus1_5)=1.07 v(xdut.bus1_6)=1.07 v(xdut.bus1_7)=1.07
 .nodeset v(xdut.bus2_0)=1.06 v(xdut.bus2_1)=1.06 v(xdut.bus2_2)=1.06 v(xdut.bus2_3)=1.06 v(xdut.bus2_4)=1.06 v(xdut.bus2_5)=1.06 v(xdut.bus2_6)=1.06 v(xdut.bus2_7)=1.06
 .nodeset v(xdut.bus3_0)=1.03 v(xdut.bus3_1)=1.03 v(xdut.bus3_2)=1.03 v(xdut.bus3_3)=1.03 v(xdut.bus3_4)=1.03 v(xdut.bus3_5)=1.03 v(xdut.bus3_6)=1.03 v(xdut.bus3_7)=1.03
 .nodeset v(xdut.bus4_0)=0.97 v(xdut.bus4_1)=0.97 v(xdut.bus4_2)=0.97 v(xdut.bus4_3)=0.97 v(xdut.bus4_4)=0.97 v(xdut.bus4_5)=0.97 v(xdut.bus4_6)=0.97 v(xdut.bus4_7)=0.97
 
 
+* Sparse 1.3 in place of the sign-off's KLU. On the extracted array, Newton
+* with KLU wanders from these guesses until the keep-alive resistor's model
+* makes the matrix singular, and gmin stepping follows. With Sparse the same
+* guesses converge in 29 iterations (doc/dac_array.md, First bench).
+.option sparse
+
 * CPU budget: a point of the schematic takes 12 s of one core, 9.5 s of it
-* reading the netlist, so the 16 points take about 3 CPU-minutes a corner.
-* The extracted array is read in 40 s, and its operating point does not
-* converge yet (doc/dac_array.md).
+* reading the netlist. A point of the extracted array takes about 3 minutes,
+* half a minute of it reading and most of the rest Sparse's first ordering
+* of the matrix, so the 16 points take about 50 CPU-minutes a corner.
 
 .control
 op

@@ -96,6 +96,7 @@ class Row:
     gates: list
     sides: list = field(default_factory=list)
     spread: int = SOURCE_DRAIN
+    bare: tuple = ()
 
     def __post_init__(self):
         device = f"{self.kind}_01v8"
@@ -151,8 +152,10 @@ class Row:
         grow = tech.IMPLANT_ENCLOSURE
         drawing.box("psdm" if self.kind == "pfet" else "nsdm", -grow, -grow, right + grow, w + grow)
 
-        # source and drain columns
+        # source and drain columns, less the bare ones
         for index, centre in enumerate(self.column_centres()):
+            if index in self.bare:
+                continue
             left = centre - CONTACT // 2
             cuts = contacts(0, w, CONTACT, CONTACT_PITCH, END_ENCLOSURE)
             low, high = cuts[0] - rule("li.5"), cuts[-1] + CONTACT + rule("li.5")

@@ -18,9 +18,10 @@ REFERENCE = "ref"
 DUMMY = "dummy"
 DUMMY_RING = 2
 
-# Grid pitch of the unit cell, with room for the next row's tap.
-COLUMN_PITCH = 14730
-ROW_PITCH = 10620
+# Grid pitch of the unit cell. Each unit keeps its own n-well, at the well
+# spacing from its neighbours' (doc/dac_array.md, Supply).
+COLUMN_PITCH = 15600
+ROW_PITCH = 11360
 
 
 def elements():

@@ -63,27 +63,41 @@ def strap(drawing, x, bottom, top):
                        top + wire.TRACK3 // 2)
 
 
-# Supply: a met4 stripe along each row, fed from a met5 strap at each end.
-# A mesh of met4 and met5 over the whole array was drawn first, and its
-# extracted network came out dense: after signoff folds each star into a
-# mesh, VDD held 398,000 resistors among 5,948 nodes, and one operating
-# point took longer than ten minutes. Rows fed from their ends stay a chain.
+# Supply: a stack from each unit's tap to a met4 stripe along its row, and
+# the stripes fed at their middle from a met5 trunk. The sign-off folds
+# every node that is no device terminal into its neighbours, so a supply
+# drawn as a mesh, or as rails fed at both ends, comes out as dense blocks
+# of resistors. A tree stays sparse.
+STACK_X = 14330
+STACK_Y = -545
 ROW_STRIPE = 6000
-END_STRAP = 20000
-END_VIAS = 4
+TRUNK = 40000
+TRUNK_VIAS = 2
 
 
-def supply(drawing, levels, left, right, bottom, top):
-    """met4 stripes at the heights levels from left to right, under met5 straps at both ends."""
-    straps = [drawing.box("met5", left, bottom, left + END_STRAP, top),
-              drawing.box("met5", right - END_STRAP, bottom, right, top)]
-    pitch = END_STRAP // END_VIAS
+def unit_stack(drawing, unit, x, y):
+    """A met1 bridge from the tap of the unit placed at (x, y) to a stack up to met4 in the gap right of it."""
+    tap = unit["VDD"]
+    drawing.box("met1", tap.right - 10, tap.bottom, x + STACK_X, tap.top)
+    wire.stack(drawing, x + STACK_X, y + STACK_Y)
+
+
+def row_end(x):
+    """Right end of a stripe whose last unit is placed at x, past that unit's stack."""
+    return x + STACK_X + wire.VIA3_PAD4 // 2
+
+
+def stripes(drawing, levels, left, right, centre):
+    """met4 stripes at the heights levels from left to right, each with vias up to a trunk at centre."""
+    pitch = 2 * wire.VIA4_PAD5
     for y in levels:
         drawing.box("met4", left, y - ROW_STRIPE // 2, right, y + ROW_STRIPE // 2)
-        for strap in straps:
-            for index in range(END_VIAS):
-                wire.via4(drawing, strap.left + pitch // 2 + index * pitch, y)
-    return straps
+        for index in range(TRUNK_VIAS):
+            wire.via4(drawing, centre + (2 * index - TRUNK_VIAS + 1) * pitch // 2, y)
+
+
+def trunk(drawing, centre, bottom, top):
+    return drawing.box("met5", centre - TRUNK // 2, bottom, centre + TRUNK // 2, top)
 
 
 def gather(drawing, spines, drops, top):

@@ -316,11 +316,15 @@ Fourth round: the drawn array
      - high
      - Supply wiring redrawn so that its extraction is a sparse chain of
        low-value resistors, and benches that converge from a known state.
-     - Not answered yet, and no pending row holds it. The first bench now
-       gives every bus a first guess, which takes a schematic point from
-       303 Newton iterations to 29, but the extracted array's first point
-       at tt had not converged after 45 minutes (``doc/dac_array.md``,
-       ``README.md``).
+     - Partly answered. The supply is redrawn as a tree and every unit has
+       its own well, a single tap contact and an uncontacted middle node,
+       which takes VDD from 132,698 resistors with a node of degree 692 to
+       15,740 with at most 25. With Sparse 1.3 the first bench converges
+       from its first guesses without gmin stepping at every corner but
+       ff_cold, while KLU fell into gmin stepping at tt. An operating
+       point still takes about 3 minutes after the netlist is read, not 5 s
+       (``doc/dac_array.md``, Supply and First bench; ``README.md``), and
+       no pending row holds the target.
    * - R8
      - Stage 1 is dealt to its elements in wedges, so second-order
        gradients become element error of 0.33 to 0.41 % per millivolt.

@@ -5,22 +5,21 @@ array the element spines are gathered onto one met3 track an element, and
 a met2 drop from each track falls past the OUTP, OUTN and TBUS straps to
 its switch pair. The pairs stand in one row with their tops aligned, so
 that their n-taps share one VDD rail. The supply enters on a met5 strap
-along the top, which feeds the met5 straps at both ends of the array and a
-met4 stripe over the bias cell's supply column, because the master and the
-array must see the same VDD to within a fraction of a millivolt.
+along the top, which feeds the met5 trunks of the array and of the bias
+cell's master. The pin sits on the array's trunk.
 """
 
 import klayout.db as kdb
 
-from .. import route, tech, wire
+from .. import route, wire
 from ..cells import Book, Cell
 from ..cells.bias import Bias
-from ..cells.guard_ring import MARGIN, TAP, ring
+from ..cells.guard_ring import MARGIN, RING_CONTACT_PITCH, TAP, ring
 from ..cells.switch_pair import SwitchPair
-from ..cells.unit_array import RING_CONTACT_PITCH, UnitArray, buses
+from ..cells.unit_array import UnitArray
 from ..device import Drawing
 from ..netlist import Circuit
-from ..placement import REFERENCE, common_centroid, elements, row_ordered, stage_of
+from ..placement import REFERENCE, common_centroid, elements, stage_of
 
 # Active grid of the unit array, an odd count each way for a centre unit.
 COLUMNS = 25
@@ -36,12 +35,10 @@ STRAPS = [("OUTP", 2500), ("OUTN", 2500), ("TBUS", 1000)]
 STRAP_SPACE = 500
 GAP = 2000
 
-# Supply wiring: rail widths, the top strap, the feed to the bias cell.
+# Supply wiring: rail widths and the top strap.
 RAIL = 2000
-TOP_STRAP = 6000
+TOP_STRAP = 20000
 BIAS_GAP = 5000
-BIAS_STRIPE = 10000
-BIAS_STACK_PITCH = 10000
 
 # The bias cell's VBP and VBC tracks meet the array's right straps in the
 # third active row, between its VBC and VBP lines.
@@ -49,9 +46,10 @@ LINK_ROW = 2
 LINK_Y = 6500
 
 
-def port_names():
-    data = [f"D{name[1:]}" for name in elements()]
-    select = [f"T{name[1:]}" for name in elements()]
+def port_names(order=None):
+    order = elements() if order is None else order
+    data = [f"D{name[1:]}" for name in order]
+    select = [f"T{name[1:]}" for name in order]
     return ["VDD", "VSS", "IREF", "PD", "OUTP", "OUTN", "TBUS", REFERENCE.upper()] + data + select
 
 
@@ -59,10 +57,10 @@ class DacArray(Cell):
     def __init__(self, name="dac_array", placement=None):
         self.name = name
         self.placement = placement or common_centroid(COLUMNS, ROWS)
-        self.ports = port_names()
+        self.order = [element for element in elements() if element in set(self.placement.units.values())]
+        self.ports = port_names(self.order)
         self.bias = Bias()
         self.switches = {stage: SwitchPair(stage) for stage in (1, 2, 3, 4)}
-        self.order = elements()
         self.array = UnitArray(f"{name}_units", self.placement, self.drops().values())
 
     def drops(self):
@@ -78,7 +76,7 @@ class DacArray(Cell):
         circuit = Circuit(self.name, self.ports)
         circuit.add("bias", self.bias.circuit(), VDD="VDD", VSS="VSS", IREF="IREF", PD="PD", VBP="VBP", VBC="VBC")
         array_nets = {port: port for port in ("VDD", "VBP", "VBC", REFERENCE.upper())}
-        array_nets.update({element: f"bus{element[1:]}" for element in elements()})
+        array_nets.update({element: f"bus{element[1:]}" for element in self.order})
         circuit.add("units", self.array.circuit(), **array_nets)
         for element in self.order:
             pair = self.switches[stage_of(element)].circuit()
@@ -155,23 +153,13 @@ class DacArray(Cell):
         wire.track(drawing, vbc_y, vbc_strap.center().x, hop, "met2")
         wire.via2(drawing, vbc_strap.center().x, vbc_y)
 
-        # supply: stacks on the bias cell's column under a met4 stripe
-        column = bias["VDD"]
-        x = column.center().x
-        for y in range(column.bottom + BIAS_STACK_PITCH // 2, column.top, BIAS_STACK_PITCH):
-            wire.stack(drawing, x, y, met1="y")
-        strap_bottom = max(unit_ring.top, column.top) + GAP
-        stripe = drawing.box("met4", column.left - RAIL, column.bottom, column.left - RAIL + BIAS_STRIPE,
-                             strap_bottom + TOP_STRAP)
-
-        # met5 strap along the top, joined to the array's end straps and over the bias cell's stripe
-        ends = array_cell.supply
-        top = drawing.box("met5", ends[0].left, strap_bottom, stripe.right, strap_bottom + TOP_STRAP)
-        for end in ends:
-            drawing.box("met5", end.left, end.top - 10, end.right, top.bottom + 10)
-        level = top.center().y
-        for x in range(stripe.left + wire.VIA4, stripe.right - wire.VIA4, 2 * wire.VIA4):
-            wire.via4(drawing, x, level)
+        # supply: a met5 strap along the top, joined to the array's trunk and the bias cell's
+        trunks = [array_cell.supply, bias["VDD"]]
+        strap_bottom = max(unit_ring.top, bias["VDD"].top) + GAP
+        top = drawing.box("met5", trunks[0].left, strap_bottom, trunks[1].right, strap_bottom + TOP_STRAP)
+        for trunk in trunks:
+            drawing.box("met5", trunk.left, trunk.top - 10, trunk.right, top.bottom + 10)
+        pin = kdb.Box(trunks[0].left, top.bottom, trunks[0].right, top.top)
 
         # ground ring around everything, the ground rails tied to it
         interior = drawing.bbox().enlarged(MARGIN, MARGIN)
@@ -182,7 +170,7 @@ class DacArray(Cell):
 
         # ports
         ground = kdb.Box(outer.left, outer.top - TAP, outer.right, outer.top)
-        drawing.label("met5", "VDD", top)
+        drawing.label("met5", "VDD", pin)
         drawing.label("met1", "VSS", ground)
         for port in ("IREF", "PD"):
             drawing.label("met3", port, bias[port])

@@ -7,11 +7,15 @@ replica of five unit sources in series, fed by a poly resistor, holds VBP near
 its operating value. The choices are argued in doc/bias.md.
 """
 
-from .. import tech, wire
+import klayout.db as kdb
+
+from .. import route, tech, wire
 from ..device import TAP_HEIGHT, Drawing, Row, gate_centre, place_in_line, tap_strip
 from ..netlist import Circuit
+from ..placement import COLUMN_PITCH, ROW_PITCH
 from . import Cell
 from .current_mirror import CurrentMirror
+from .guard_ring import MARGIN, RING_CONTACT_PITCH, WELL_SPACE, ring
 from .poly_resistor import PolyResistor
 from .unit_source import UnitSource
 
@@ -38,10 +42,6 @@ LOGIC_NFET = (420, 150)
 # Switch from IREF's diode to the mirror's gate. It carries no current once
 # the gate is charged, so its low overdrive at the diode's 1 V costs nothing.
 GATE_PASS = (1000, 150)
-
-# Master grid pitch, the unit cell with room for the next row's tap.
-COLUMN_PITCH = 14730
-ROW_PITCH = 10620
 
 # Channel tracks, top to bottom. The master's drains reach VBP only at the
 # mirror, so that their current leaves no drop on the gates' wiring.
@@ -113,7 +113,13 @@ class Bias(Cell):
         }
 
     def draw_master(self, book):
-        """The master's units on a grid: gates on met2 to the right, cascode gates on met2 to the left, drains on met3."""
+        """The master's units on the array's grid, wired as the array is.
+
+        Gates run on met2 to the right, cascode gates on met2 to the left and
+        drains on met3. Each unit has its supply stack to its row's stripe,
+        and the stripes take vias to a trunk over the middle, which the bias
+        cell draws.
+        """
         drawing = Drawing(book.layout, "bias_master")
         cell = book.get(self.unit)
         rows = -(-MASTER_UNITS // MASTER_COLUMNS)
@@ -123,7 +129,6 @@ class Bias(Cell):
         vbc_x = bbox.left - EDGE
         vbp_x = bbox.right + EDGE
         drain_x = vbp_x + EDGE
-        vdd_x = vbc_x - EDGE
 
         for row in range(rows):
             units = placed[row * MASTER_COLUMNS:(row + 1) * MASTER_COLUMNS]
@@ -148,20 +153,29 @@ class Bias(Cell):
                 wire.via2(drawing, x, drain_y)
             wire.track3(drawing, drain_y, units[0]["DRAIN"].center().x, drain_x)
 
-            # supply rail along the row to the left-hand strap
-            tap = units[0]["VDD"]
-            drawing.box("met1", vdd_x - wire.WIDTH, tap.bottom, units[-1]["VDD"].right, tap.top)
+        # supply stacks and the row stripes
+        for index, unit in enumerate(placed):
+            column, row = index % MASTER_COLUMNS, index // MASTER_COLUMNS
+            route.unit_stack(drawing, unit, column * COLUMN_PITCH, row * ROW_PITCH)
+        centre = tech.snap(bbox.center().x)
+        levels = [row * ROW_PITCH + route.STACK_Y for row in range(rows)]
+        route.stripes(drawing, levels, bbox.left, route.row_end((MASTER_COLUMNS - 1) * COLUMN_PITCH), centre)
 
-        # collectors and the supply strap
+        # collectors
         top = placed[-1]["VBP"].center().y
         bottom = bbox.bottom
         vbp = wire.column(drawing, vbp_x, bottom, top)
         vbc = wire.column(drawing, vbc_x, bottom, top)
         drain = drawing.box("met3", drain_x - wire.TRACK3 // 2, bottom, drain_x + wire.TRACK3 // 2,
                             placed[-1]["DRAIN"].center().y + wire.TRACK3 // 2)
-        vdd = drawing.box("met1", vdd_x - wire.WIDTH, bottom, vdd_x, drawing.bbox().top)
-        well = drawing.box("nwell", bbox.left, bbox.bottom, bbox.right, bbox.top)
-        drawing.terminals = {"VBP": vbp, "VBC": vbc, "drain": drain, "VDD": vdd, "well": well}
+
+        # n-tap ring, tied once to the first unit of the middle row, which keeps the
+        # substrate between the units' wells off VSS as in the array
+        interior = drawing.bbox().enlarged(MARGIN, MARGIN + WELL_SPACE)
+        ring(drawing, interior, "n", RING_CONTACT_PITCH)
+        tap = placed[rows // 2 * MASTER_COLUMNS]["VDD"]
+        drawing.box("met1", interior.left - 10, tap.bottom, tap.left + 10, tap.top)
+        drawing.terminals = {"VBP": vbp, "VBC": vbc, "drain": drain, "centre": kdb.Box(centre, bbox.bottom, centre, top)}
         return drawing
 
     def draw(self, book):
@@ -279,17 +293,20 @@ class Bias(Cell):
         drawing.box("met1", rail.right - 10, rail.bottom, x + wire.WIDTH, rail.top)
         stub(x, rail.center().y, "VSS")
 
-        # supply from the master down to the pfets' n-tap
-        vdd = master["VDD"]
-        strap_bottom = ntap["tap"].bottom
-        drawing.box("met1", vdd.left, strap_bottom, vdd.right, vdd.bottom + 10)
-        drawing.box("met1", vdd.left, strap_bottom, ntap["tap"].left + 10, ntap["tap"].top)
+        # supply: the pfets' n-tap stacked to a stripe at its left end, where no stub passes, and
+        # the trunk from there over the master
+        centre = master["centre"].center().x
+        tap = ntap["tap"]
+        x, y = tap.left + wire.VIA // 2 + wire.END, tap.center().y
+        wire.stack(drawing, x, y)
+        route.stripes(drawing, [y], x - wire.VIA3_PAD4 // 2, centre + route.TRUNK // 2, centre)
+        vdd = route.trunk(drawing, centre, y - route.ROW_STRIPE // 2, master["centre"].top)
 
         tracks = {net: wire.track3(drawing, track_y[net], min(xs), max(max(xs), min(xs) + SHORTEST_TRACK))
                   for net, xs in spans.items()}
 
         # ports
-        drawing.label("met1", "VDD", vdd)
+        drawing.label("met5", "VDD", vdd)
         drawing.label("met1", "VSS", rail)
         for port in ("IREF", "PD", "VBP", "VBC"):
             drawing.label("met3", port, tracks[port])

@@ -20,6 +20,14 @@ RING_GAP = BAND + tech.rule("diff/tap.11") + 200
 MARGIN = BAND + tech.rule("diff/tap.9") + 400
 CORNER = 200
 
+# Units in wells of their own keep the well spacing from the band, above and
+# below, where no strap stands between them and the ring.
+WELL_SPACE = tech.rule("nwell.2a") - (MARGIN - BAND)
+
+# Contacts a few microns apart around a large block: the ring carries no
+# current, and each contact is a node of the extracted network.
+RING_CONTACT_PITCH = 3000
+
 
 def ring(drawing, inner, kind, pitch=None):
     """A closed tap ring whose inner edge is the box inner. Returns its outer box.

@@ -1,37 +1,30 @@
 """The array of unit sources, placed by element and routed on fixed tracks.
 
 Units sit on one grid inside a ring of dummies whose gates and drains are
-tied to VDD. VBP and VBC run along each row on met2 to met3 straps at both
-ends. Every active unit has a via stack from its tap to a met4 stripe along
-its row, fed from both ends by met5 straps over the dummy columns, and each
-unit's drain jogs on met2 to its element's met3 spine in its column. The
-spines leave the array at the bottom, below the n-tap ring, where the block
-gathers them.
+tied to VDD, each unit in its own n-well. VBP and VBC run along each row on
+met2 to met3 straps at both ends. Every unit, dummies included, has a via
+stack from its tap to a met4 stripe along its row, and the stripes meet a
+met5 trunk over the middle column. Each unit's drain jogs on met2 to its
+element's met3 spine in its column. The spines leave the array at the
+bottom, below the n-tap ring, where the block gathers them.
 """
 
 import klayout.db as kdb
 
-from .. import route, wire
+from .. import route, tech, wire
 from ..device import Drawing
 from ..netlist import Circuit
 from ..placement import COLUMN_PITCH, DUMMY, REFERENCE, ROW_PITCH, elements
 from . import Cell
-from .guard_ring import MARGIN, TAP, ring
+from .guard_ring import MARGIN, RING_CONTACT_PITCH, TAP, WELL_SPACE, ring
 from .unit_source import UnitSource
 
-# Unit-relative places: the drain jog's height on the drain column, and the
-# supply stack in the gap right of a unit, on its tap rail.
+# Height of the drain jog on a unit's drain column.
 JOG_Y = 2000
-STACK_X = 14330
-STACK_Y = -545
 
 # Straps at both ends, VBC inside VBP, and how far the spines reach below the ring.
 STRAP_GAP = 1000
 SPINE_EXIT = 1500
-
-# Ring contacts a few microns apart, as in the units' own taps: the ring
-# carries no current, and each contact is a node of the extracted network.
-RING_CONTACT_PITCH = 3000
 
 
 class UnitDummy(Cell):
@@ -67,8 +60,9 @@ class UnitDummy(Cell):
 
 
 def buses(placement):
-    """Nets of the array's outputs: one an element and the reference unit's."""
-    return [REFERENCE.upper()] + elements()
+    """Nets of the array's outputs: the reference unit's and one for each element that it holds."""
+    held = set(placement.units.values())
+    return [REFERENCE.upper()] + [element for element in elements() if element in held]
 
 
 class UnitArray(Cell):
@@ -116,8 +110,9 @@ class UnitArray(Cell):
         rows = sorted({row for _, row in active})
         columns = sorted({column for column, _ in active})
 
-        # straps at both ends
-        inner = (grid.left - STRAP_GAP, grid.right + STRAP_GAP)
+        # straps at both ends, the right-hand ones clear of the last column's stacks
+        stacks = self.origin(half_columns, 0)[0] + route.STACK_X + wire.VIA3_PAD3 // 2
+        inner = (grid.left - STRAP_GAP, max(grid.right, stacks) + STRAP_GAP)
         outer = (inner[0] - wire.TRACK3_PITCH, inner[1] + wire.TRACK3_PITCH)
         low = placed[(0, rows[0])]["VBC"].center().y
         high = placed[(0, rows[-1])]["VBP"].center().y
@@ -133,21 +128,20 @@ class UnitArray(Cell):
             vbp = units[0]["VBP"].center().y
             route.row_line(drawing, vbp, [unit["VBP"].left + wire.WIDTH for unit in units], *outer)
 
-        # ring, well and tap rails out to the ring
+        # ring, tied once to the first dummy of the middle row
         content = grid + straps["VBP"][0] + straps["VBP"][1]
-        interior = content.enlarged(MARGIN, MARGIN)
+        interior = content.enlarged(MARGIN, MARGIN + WELL_SPACE)
         outside = ring(drawing, interior, "n", RING_CONTACT_PITCH)
-        drawing.box("nwell", interior.left, interior.bottom, interior.right, interior.top)
-        for row in range(-half_rows, half_rows + 1):
-            tap = placed[(0, row)]["VDD"]
-            drawing.box("met1", interior.left - 10, tap.bottom, interior.right + 10, tap.top)
+        tap = placed[(-half_columns, 0)]["VDD"]
+        drawing.box("met1", interior.left - 10, tap.bottom, tap.left + 10, tap.top)
 
-        # supply stacks and the row stripes
-        for column, row in active:
-            x, y = self.origin(column, row)
-            wire.stack(drawing, x + STACK_X, y + STACK_Y)
-        levels = [self.origin(0, row)[1] + STACK_Y for row in rows]
-        supply = route.supply(drawing, levels, grid.left, grid.right, grid.bottom, grid.top)
+        # a stack from every unit's tap to its row's stripe, dummies included
+        for position, unit in placed.items():
+            route.unit_stack(drawing, unit, *self.origin(*position))
+        levels = [self.origin(0, row)[1] + route.STACK_Y for row in range(-half_rows, half_rows + 1)]
+        centre = tech.snap(grid.center().x)
+        route.stripes(drawing, levels, grid.left, route.row_end(self.origin(half_columns, 0)[0]), centre)
+        supply = route.trunk(drawing, centre, levels[0] - route.ROW_STRIPE // 2, grid.top)
 
         # spines, one an element in each column
         bottom = outside.bottom - SPINE_EXIT

@@ -8,10 +8,11 @@ from . import Cell
 WELL_ENCLOSURE = 200
 TAP_GAP = 400
 
-# The body tie carries no current, so a few contacts do. A contact every
-# 0.34 um gave Magic's extraction of the array about 250 resistors a unit
-# on VDD, most of the network that the array's benches solve.
-TAP_CONTACT_PITCH = 3000
+# The source's drain and the cascode's source share one uncontacted
+# diffusion. The middle node then has no metal, which keeps its capacitance
+# low and, with 1,357 units on VBP and VBC, keeps the extracted netlist
+# free of the coupling that made ngspice's matrix dense.
+MID_GAP = 25
 
 
 class UnitSource(Cell):
@@ -31,19 +32,20 @@ class UnitSource(Cell):
     def draw(self, book):
         layout = book.layout
         drawing = Drawing(layout, self.name)
-        source = Row("pfet", *self.source, ["VDD", "mid"], ["VBP"]).draw(layout, f"{self.name}_source")
-        cascode = Row("pfet", *self.cascode, ["mid", "DRAIN"], ["VBC"]).draw(layout, f"{self.name}_cascode")
+        source = Row("pfet", *self.source, ["VDD", "mid"], ["VBP"], bare=(1,)).draw(layout, f"{self.name}_source")
+        cascode = Row("pfet", *self.cascode, ["mid", "DRAIN"], ["VBC"], bare=(0,)).draw(layout, f"{self.name}_cascode")
         left = drawing.place(source, 0, 0)
-        right = drawing.place(cascode, left["diffusion"].right + tech.rule("difftap.3"), 0)
 
-        # source drain to cascode source
-        bottom = max(left["d1"].bottom, right["d0"].bottom)
-        top = min(left["d1"].top, right["d0"].top)
-        drawing.box("met1", left["d1"].left, bottom, right["d0"].right, top)
+        # cascode on the source's drain, its gate a poly spacing past the wider diffusion
+        gate = Row("pfet", *self.cascode, ["mid", "DRAIN"], ["VBC"]).gate_lefts()[0]
+        right = drawing.place(cascode, left["diffusion"].right + tech.rule("poly.4") + MID_GAP - gate, 0)
 
-        # body tie below, joined to the source's VDD column
+        # body tie below, joined to the source's VDD column. It carries no
+        # current, so one contact does: with a contact every few microns its
+        # diffusion, li and met1 made a ladder that the extraction folds
+        # into a dense block.
         length = right["diffusion"].right
-        tap = drawing.place(tap_strip(layout, f"{self.name}_tap", "n", length, pitch=TAP_CONTACT_PITCH),
+        tap = drawing.place(tap_strip(layout, f"{self.name}_tap", "n", length, pitch=length),
                             0, -TAP_GAP - TAP_HEIGHT)
         drawing.box("met1", left["d0"].left, tap["tap"].top - 10, left["d0"].right, left["d0"].bottom + 10)
 

@@ -17,6 +17,7 @@ netlist beside its GDS from the same description.
 | `make layout` | only builds the layouts and netlists |
 | `make views` | copies the built netlists to `views/`, where `[[rebuilt]]` holds them equal |
 | `python3 benches/unit_sizing.py` | reruns the unit sizing study and writes `doc/unit_sizing.md` |
+| `python3 benches/supply_network.py NETLIST` | counts the resistors, nodes, largest node degree and value range of VDD and VSS in an extracted netlist |
 
 On a fresh machine `.ci/run` installs what the tests need (Python packages
 with pip, and make from Debian where it is missing) and then calls
@@ -53,7 +54,7 @@ row, a run ends SIGNOFF OPEN at best.
 
 | Cell | Contents | Notes |
 |---|---|---|
-| `unit_source` | pfet source 9/12 um under a pfet cascode 4/0.5 um | `doc/unit_sizing.md` |
+| `unit_source` | pfet source 9/12 um and pfet cascode 4/0.5 um on one diffusion, in its own n-well | `doc/unit_sizing.md` |
 | `switch_pair_s1` to `s4` | OUTP, OUTN and test switches with their driver | `doc/switch_pair.md` |
 | `guard_ring` | n-tap and p-tap rings around one unit source | `doc/element_slice.md` |
 | `element_slice` | one stage-4 element inside both rings | `doc/element_slice.md` |
@@ -95,16 +96,38 @@ core.
 ## Run time of the array's bench
 
 The first bench of the array, `benches/array_currents.sp`, reads two
-elements in each of 16 operating points, one run a point. It was run at tt
-with `signoff sim signoff/dac.toml array_currents --corner tt --at
-point=...`, once with `--schematic`. The reading time was taken from the
-same deck with its control section cut to one echo. Each run was timed on
-one thread with the deck, header and netlist that `signoff sim` wrote,
-while other runs held other cores.
+elements in each of 16 operating points, one run a point. On the
+schematic it was run at tt with `signoff sim signoff/dac.toml
+array_currents --corner tt --schematic --at point=...`. On the extracted
+array every run used ngspice on one thread, with the bench deck, the
+header that `signoff sim signoff/dac.toml array_currents --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --at point=0` wrote for each corner, and
+the netlist of `signoff extract signoff/dac.toml dac_array`, five or six
+runs at a time. The 16 points at tt ran with the bench's earlier guess of
+0.6 V on VBP, the corners with its present one of 0.55 V. The Monte Carlo
+sample's header takes the kit's ff_mm section in place of ff, with seed 1.
+The reading time is ngspice's own report, which grows when other
+runs share the machine.
 
-| Netlist | Devices, resistors, capacitors | Reading | One point, reading included | 16 points |
-|---|---|---|---|---|
-| schematic | 3,428, 0, 0 | 9.5 s, 2.8 GB | 11.9 s | 1 min 3 s on 8 cores |
-| extracted | 3,428, 179,446, 38,937 | 40 s, 3.0 GB | not converged after 45 min | none |
+| Netlist | Devices, resistors, capacitors | Reading | One point after reading |
+|---|---|---|---|
+| schematic | 3,428, 0, 0 | 9.5 s, 2.8 GB | 2.4 s, 29 Newton iterations |
+| extracted at 12e39b6, KLU | 3,428, 179,446, 38,937 | 40 s, 3.0 GB | not converged after 45 min |
+| extracted, tree of `doc/dac_array.md`, KLU | 3,428, 46,454, 32,165 | 23 to 47 s, 3 GB | Newton fails after 41 s, gmin stepping not done after 8 min |
+| extracted, tree, Sparse 1.3 | 3,428, 46,454, 32,165 | 23 to 47 s, 3 GB | 163 to 177 s, 29 Newton iterations |
 
-The extracted array gives no element current yet (`doc/dac_array.md`).
+| Corner of the extracted array, point 0 | Wall time of the run, reading included | How it converged |
+|---|---|---|
+| tt | 2 min 51 s | Newton |
+| ss_cold | 3 min 23 s | Newton |
+| ss_hot | 2 min 49 s | Newton |
+| ff_hot | 2 min 37 s | Newton |
+| ff_cold | not converged after 8 min | Newton fails after 5 min 12 s, then gmin stepping |
+| ff_cold, Monte Carlo sample 1 | not converged after 8 min | Newton fails after 5 min 15 s, then gmin stepping |
+
+The 16 points at tt took 3 min 7 s to 3 min 45 s each. The targets of
+design review R7, 5 s for one point after reading and 40 s for a Monte
+Carlo sample of six points, are missed by a factor of about 30
+(`doc/dac_array.md`, First bench). At ff_cold the bench's first guesses
+are too far from the operating point, and Newton gives way to gmin
+stepping.

@@ -265,12 +265,16 @@ other runs shared the machine.
 
 ## Layout
 
-The master's 400 unit cells sit on a grid of 20 by 20 at 14.73 um by
-10.62 um. Each row carries the gates on met2 to a collector on the right,
-the cascode gates on met2 to a collector on the left and the drains on met3
-to a third collector, with the supply on met1 along each row's taps. Below
+The master's 400 unit cells sit on a grid of 20 by 20 at the array's pitch
+of 15.6 um by 11.36 um, each in its own n-well, inside an n-tap ring. Each
+row carries the gates on met2 to a collector on the right, the cascode
+gates on met2 to a collector on the left and the drains on met3 to a third
+collector. The supply is drawn as in the array (`doc/dac_array.md`,
+Supply): a via stack from each unit's tap to a met4 stripe along its row,
+and a met5 trunk over the middle of the master that meets every stripe and
+reaches down to a stripe over the band's n-tap. Below
 the master a band holds the keep-alive replica, the VBC diode, the logic
 and the resistor, and a channel of met3 tracks below the band joins them
 with met2 drops. The mirror's row lies under the channel, centred under
-the master. The cell is 300.6 um by 245.8 um and passes DRC, LVS and
+the master. The cell is 318.3 um by 266.6 um and passes DRC, LVS and
 extraction in `signoff run`.
