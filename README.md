@@ -122,12 +122,15 @@ runs share the machine.
 | ss_cold | 3 min 23 s | Newton |
 | ss_hot | 2 min 49 s | Newton |
 | ff_hot | 2 min 37 s | Newton |
-| ff_cold | not converged after 8 min | Newton fails after 5 min 12 s, then gmin stepping |
-| ff_cold, Monte Carlo sample 1 | not converged after 8 min | Newton fails after 5 min 15 s, then gmin stepping |
+| ff_cold | not converged after 18 min, when it was stopped | Newton fails after 5 min 12 s, then gmin stepping |
+| ff_cold, Monte Carlo sample 1 | 17 min 38 s | Newton fails after 5 min 15 s, then gmin stepping |
 
 The 16 points at tt took 3 min 7 s to 3 min 45 s each. The targets of
 design review R7, 5 s for one point after reading and 40 s for a Monte
 Carlo sample of six points, are missed by a factor of about 30
 (`doc/dac_array.md`, First bench). At ff_cold the bench's first guesses
 are too far from the operating point, and Newton gives way to gmin
-stepping.
+stepping. With the earlier guess of 0.6 V, `signoff sim` itself took
+19 min 42 s for ff_cold and 9 min 53 s for ss_cold, both through gmin
+stepping, and 29 min 16 s for the five corners three at a time, its
+extraction of 6 to 7 minutes included.
