@@ -36,17 +36,17 @@ select decoder in front of the T pins.
 ## Placement
 
 The active grid has 25 columns and 29 rows at a pitch of 15.6 by 11.36 um,
-which makes it about square. The bias master uses the same pitch. The reference unit is at
-the centre and the eight stage-4 units are its eight neighbours. The
-positions are then taken in order of distance from the centre, in point-
-symmetric pairs: 16 pairs for stage 3, 64 for stage 2 and 256 for stage 1.
-Within a stage the pairs are dealt to the eight elements by angle, so that
-each element is a wedge of the stage's ring and its mirror. Every element
-of two or more units is therefore centred exactly on the reference unit,
-and a linear gradient cancels in each element and in each stage. The 44
-positions of the grid left over lie in its corners and hold dummies, in
-point-symmetric pairs as well. Two rows and columns of dummies surround the
-grid.
+which makes it about square. The bias master uses the same pitch. The
+reference unit is at the centre and the eight stage-4 units are its eight
+neighbours. The positions are then taken in order of distance from the
+centre, in point-symmetric pairs: 16 pairs for stage 3, 64 for stage 2
+and 256 for stage 1. Within a stage the pairs are dealt to the eight
+elements by angle, so that each element is a wedge of the stage's ring and
+its mirror. Every element of two or more units is therefore centred
+exactly on the reference unit, and a linear gradient cancels in each
+element and in each stage. The 44 positions of the grid left over lie in
+its corners and hold dummies, in point-symmetric pairs as well. Two rows
+and columns of dummies surround the grid.
 
 Dealing by angle keeps the number of elements in a column small. The
 busiest column of the common-centroid array holds 11 elements and that of
