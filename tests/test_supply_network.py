@@ -59,31 +59,16 @@ def test_net_without_resistors_fails():
         supply.network(chain()[0], "VBP")
 
 
-def test_garbled_value_fails(tmp_path):
-    path = tmp_path / "garbled.spice"
-    path.write_text("Rw0 VDD VDD__n0 two\n")
-    with pytest.raises(ValueError, match="cannot read the value"):
-        supply.read(path)
-
-
-def test_short_resistor_line_fails(tmp_path):
-    path = tmp_path / "short.spice"
-    path.write_text("Rw0 VDD VDD__n0\n")
-    with pytest.raises(ValueError, match="two nodes and a value"):
-        supply.read(path)
-
-
-def test_unknown_element_fails(tmp_path):
-    path = tmp_path / "unknown.spice"
-    path.write_text("Rw0 VDD VDD__n0 1\nQ1 a b c npn\n")
-    with pytest.raises(ValueError, match="not an element"):
-        supply.read(path)
-
-
-def test_netlist_without_resistors_fails(tmp_path):
-    path = tmp_path / "empty.spice"
-    path.write_text("* nothing\n")
-    with pytest.raises(ValueError, match="holds no resistor"):
+@pytest.mark.parametrize("text, message", [
+    ("Rw0 VDD VDD__n0 two\n", "cannot read the value"),
+    ("Rw0 VDD VDD__n0\n", "two nodes and a value"),
+    ("Rw0 VDD VDD__n0 1\nQ1 a b c npn\n", "not an element"),
+    ("* nothing\n", "holds no resistor"),
+], ids=["garbled value", "short line", "unknown element", "no resistor"])
+def test_bad_netlist_fails(tmp_path, text, message):
+    path = tmp_path / "bad.spice"
+    path.write_text(text)
+    with pytest.raises(ValueError, match=message):
         supply.read(path)
 
 
