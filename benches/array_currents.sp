@@ -109,10 +109,10 @@ Xdut vdd vss iref pd outp outn tbus ref
 * VBP lies between 0.48 V at ss_cold and 0.65 V at ff_hot. A guess of
 * 0.6 V took the extracted array at both cold corners into gmin stepping,
 * and one of 0.55 V converges without it at every corner but ff_cold.
-* Newton stops once every node
-* moves less than reltol of its voltage, so two runs from different guesses
-* differ by up to about 80 ppm in every current alike, which leaves ratios
-* and currents referred to the full scale unchanged.
+* Newton stops once every node moves less than reltol of its voltage, so
+* two runs from different guesses differ by up to about 80 ppm in every
+* current alike, which leaves ratios and currents referred to the full
+* scale unchanged.
 .nodeset v(xdut.vbp)=0.55 v(xdut.vbc)=0.45 v(iref)=0.9
 .nodeset v(xdut.bus1_0)=1.07 v(xdut.bus1_1)=1.07 v(xdut.bus1_2)=1.07 v(xdut.bus1_3)=1.07 v(xdut.bus1_4)=1.07 v(xdut.bus1_5)=1.07 v(xdut.bus1_6)=1.07 v(xdut.bus1_7)=1.07
 .nodeset v(xdut.bus2_0)=1.06 v(xdut.bus2_1)=1.06 v(xdut.bus2_2)=1.06 v(xdut.bus2_3)=1.06 v(xdut.bus2_4)=1.06 v(xdut.bus2_5)=1.06 v(xdut.bus2_6)=1.06 v(xdut.bus2_7)=1.06

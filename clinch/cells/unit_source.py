@@ -9,9 +9,10 @@ WELL_ENCLOSURE = 200
 TAP_GAP = 400
 
 # The source's drain and the cascode's source share one uncontacted
-# diffusion. The middle node then has no metal, which keeps its capacitance
-# low and, with 1,357 units on VBP and VBC, keeps the extracted netlist
-# free of the coupling that made ngspice's matrix dense.
+# diffusion, and the cascode gate stands a poly spacing and this margin past
+# the end of the source's wider diffusion. The middle node then has no metal, which keeps its
+# capacitance low and cuts its coupling to VBP and VBC to a few attofarads,
+# though not to none (doc/dac_array.md, First bench).
 MID_GAP = 25
 
 
@@ -32,13 +33,13 @@ class UnitSource(Cell):
     def draw(self, book):
         layout = book.layout
         drawing = Drawing(layout, self.name)
-        source = Row("pfet", *self.source, ["VDD", "mid"], ["VBP"], bare=(1,)).draw(layout, f"{self.name}_source")
-        cascode = Row("pfet", *self.cascode, ["mid", "DRAIN"], ["VBC"], bare=(0,)).draw(layout, f"{self.name}_cascode")
-        left = drawing.place(source, 0, 0)
+        source = Row("pfet", *self.source, ["VDD", "mid"], ["VBP"], bare=(1,))
+        cascode = Row("pfet", *self.cascode, ["mid", "DRAIN"], ["VBC"], bare=(0,))
+        left = drawing.place(source.draw(layout, f"{self.name}_source"), 0, 0)
 
         # cascode on the source's drain, its gate a poly spacing past the wider diffusion
-        gate = Row("pfet", *self.cascode, ["mid", "DRAIN"], ["VBC"]).gate_lefts()[0]
-        right = drawing.place(cascode, left["diffusion"].right + tech.rule("poly.4") + MID_GAP - gate, 0)
+        x = left["diffusion"].right + tech.rule("poly.4") + MID_GAP - cascode.gate_lefts()[0]
+        right = drawing.place(cascode.draw(layout, f"{self.name}_cascode"), x, 0)
 
         # body tie below, joined to the source's VDD column. It carries no
         # current, so one contact does: with a contact every few microns its

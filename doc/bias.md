@@ -272,9 +272,9 @@ gates on met2 to a collector on the left and the drains on met3 to a third
 collector. The supply is drawn as in the array (`doc/dac_array.md`,
 Supply): a via stack from each unit's tap to a met4 stripe along its row,
 and a met5 trunk over the middle of the master that meets every stripe and
-reaches down to a stripe over the band's n-tap. Below
-the master a band holds the keep-alive replica, the VBC diode, the logic
-and the resistor, and a channel of met3 tracks below the band joins them
-with met2 drops. The mirror's row lies under the channel, centred under
-the master. The cell is 318.3 um by 266.6 um and passes DRC, LVS and
-extraction in `signoff run`.
+reaches down to a stripe over the band's n-tap. Below the master a band
+holds the keep-alive replica, the VBC diode, the logic and the resistor,
+and a channel of met3 tracks below the band joins them with met2 drops.
+The mirror's row lies under the channel, centred under the master. The
+cell is 318.3 um by 266.6 um and passes DRC, LVS and extraction in
+`signoff run`.
