@@ -10,9 +10,10 @@ TAP_GAP = 400
 
 # The source's drain and the cascode's source share one uncontacted
 # diffusion, and the cascode gate stands a poly spacing and this margin past
-# the end of the source's wider diffusion. The middle node then has no metal, which keeps its
-# capacitance low and cuts its coupling to VBP and VBC to a few attofarads,
-# though not to none (doc/dac_array.md, First bench).
+# the end of the source's wider diffusion. The middle node then has no
+# metal, which keeps its capacitance low and cuts its coupling to VBP and
+# VBC to a few attofarads, though not to none (doc/dac_array.md, First
+# bench).
 MID_GAP = 25
 
 
