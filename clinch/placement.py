@@ -1,12 +1,12 @@
 """Placement of the array's units on one grid, element by element.
 
-The common-centroid placement puts the reference unit at the centre, the
-eight stage-4 units around it and stages 3, 2 and 1 in rings outward. Every
-element of two or more units is made of point-symmetric pairs, so its
-centroid is the centre. Within a stage the pairs are dealt by angle, so an
-element is a wedge and its mirror, which keeps the number of elements in a
-column small. The row-ordered copy fills the same positions element by
-element and row by row, for the gradient study only.
+The reference unit sits at the centre. Every element of two or more units
+is made of point-symmetric pairs, so a linear gradient cancels in it. The
+stages share their radii so that each has the second moments of the whole
+array, and within a stage the pairs are dealt to the elements round-robin
+in angle, so that a bowl or saddle of threshold moves every element and
+every stage alike (design review R8). The row-ordered copy fills the same
+positions element by element and row by row, for the gradient study only.
 """
 
 import math
@@ -22,6 +22,12 @@ DUMMY_RING = 2
 # spacing from its neighbours' (doc/dac_array.md, Supply).
 COLUMN_PITCH = 15600
 ROW_PITCH = 11360
+
+# Pairs of a shell of stages 1 and 2, and the turn of the dealing from one
+# shell to the next. Each shell gives every stage-1 element four pairs and
+# every stage-2 element one.
+SHELL = 40
+SHELL_TURN = 3
 
 
 def elements():
@@ -70,6 +76,10 @@ class Placement:
         y = sum(row for _, row in positions) * pitch[1] / len(positions)
         return x, y
 
+    def edge(self, position):
+        """A position in units of the active grid's half-widths, so that its edges lie at +/-1."""
+        return position[0] / (self.columns // 2), position[1] / (self.rows // 2)
+
 
 def check_grid(columns, rows):
     if columns % 2 == 0 or rows % 2 == 0:
@@ -79,52 +89,70 @@ def check_grid(columns, rows):
         raise ValueError(f"{columns} by {rows} positions cannot hold {needed} units")
 
 
-def pairs(columns, rows, pitch):
-    """Point-symmetric pairs of the active grid, nearest the centre first, by the upper one."""
+def mirror(position):
+    return -position[0], -position[1]
+
+
+def deal(units, positions, names):
+    """Give each position and its mirror the next name, in turn."""
+    for index, position in enumerate(positions):
+        units[position] = units[mirror(position)] = names[index % len(names)]
+
+
+def common_centroid(columns, rows):
+    check_grid(columns, rows)
+    empty = Placement(columns, rows, {})
+
+    def radius(position):
+        u, v = empty.edge(position)
+        return u * u + v * v
+
+    def angle(position):
+        u, v = empty.edge(position)
+        return math.atan2(v, u) % math.pi
+
+    # point-symmetric pairs by the upper one, the nearest to the centre active
     upper = [(column, row) for row in range(0, rows // 2 + 1) for column in range(-(columns // 2), columns // 2 + 1)
              if row > 0 or column > 0]
-
-    def order(position):
-        x, y = position[0] * pitch[0], position[1] * pitch[1]
-        return (x * x + y * y, math.atan2(y, x), position)
-
-    return sorted(upper, key=order)
-
-
-def angle(position, pitch):
-    return math.atan2(position[1] * pitch[1], position[0] * pitch[0])
-
-
-def common_centroid(columns, rows, pitch=(COLUMN_PITCH, ROW_PITCH)):
-    check_grid(columns, rows)
+    upper.sort(key=lambda position: (radius(position), angle(position), position))
+    count = sum(STAGE_UNITS.values()) * ELEMENTS // 2
+    active, dummies = upper[:count], upper[count:]
     units = {(0, 0): REFERENCE}
-    queue = pairs(columns, rows, pitch)
 
-    # stage 4 around the centre, one unit an element, in angular order
-    nearest = queue[:ELEMENTS // 2]
-    ring = sorted(nearest + [(-column, -row) for column, row in nearest], key=lambda at: angle(at, pitch) % (2 * math.pi))
-    for index, position in enumerate(ring):
+    # stages 3 and 4 on one ring at the active grid's rms radius, the ring's
+    # pairs at evenly spaced angles, every fifth pair stage 4
+    ring_pairs = (STAGE_UNITS[3] + STAGE_UNITS[4]) * ELEMENTS // 2
+    size = math.sqrt(sum(radius(position) for position in active) / len(active))
+    ring = []
+    for index in range(ring_pairs):
+        turn = index * math.pi / ring_pairs
+        target = (size * math.cos(turn), size * math.sin(turn))
+        ring.append(min((position for position in active if position not in ring),
+                        key=lambda position: math.dist(empty.edge(position), target)))
+    stage_4 = ring[::5]
+    for index, position in enumerate(stage_4):
         units[position] = f"s4_{index}"
-    queue = queue[ELEMENTS // 2:]
+        units[mirror(position)] = f"s4_{index + ELEMENTS // 2}"
+    deal(units, [position for position in ring if position not in stage_4], [f"s3_{index}" for index in range(ELEMENTS)])
 
-    # stages 3, 2 and 1 outward, each element a wedge of pairs and its mirror
-    for stage in (3, 2, 1):
-        count = STAGE_UNITS[stage] * ELEMENTS // 2
-        band, queue = sorted(queue[:count], key=lambda at: angle(at, pitch)), queue[count:]
-        share = STAGE_UNITS[stage] // 2
-        for index in range(ELEMENTS):
-            for column, row in band[index * share:(index + 1) * share]:
-                units[(column, row)] = units[(-column, -row)] = f"s{stage}_{index}"
+    # stages 1 and 2 interleaved in shells of equal radius, every fifth pair
+    # of a shell by angle stage 2, each stage dealt round-robin in angle
+    rest = [position for position in active if position not in ring]
+    for shell in range(len(rest) // SHELL):
+        band = sorted(rest[shell * SHELL:(shell + 1) * SHELL], key=lambda position: (angle(position), position))
+        turn = shell * SHELL_TURN
+        names = {stage: [f"s{stage}_{(index + turn) % ELEMENTS}" for index in range(ELEMENTS)] for stage in (1, 2)}
+        deal(units, band[2::5], names[2])
+        deal(units, [position for index, position in enumerate(band) if index % 5 != 2], names[1])
 
-    # what is left of the active grid holds dummies
-    for column, row in queue:
-        units[(column, row)] = units[(-column, -row)] = DUMMY
+    # the corners hold dummies
+    deal(units, dummies, [DUMMY])
     return Placement(columns, rows, units)
 
 
-def row_ordered(columns, rows, pitch=(COLUMN_PITCH, ROW_PITCH)):
+def row_ordered(columns, rows):
     """The same positions filled element by element, row by row from the top left."""
-    reference = common_centroid(columns, rows, pitch)
+    reference = common_centroid(columns, rows)
     free = sorted((position for position, name in reference.units.items() if name not in (REFERENCE, DUMMY)),
                   key=lambda at: (-at[1], at[0]))
     units = {position: name for position, name in reference.units.items() if name in (REFERENCE, DUMMY)}

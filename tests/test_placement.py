@@ -1,12 +1,11 @@
-"""Placement of the array's units: counts, symmetry, rings and the row-ordered copy."""
+"""Placement of the array's units: counts, symmetry, shared radii and the row-ordered copy."""
 
 import math
 
 import pytest
 
 from clinch import route
-from clinch.placement import (COLUMN_PITCH, DUMMY, REFERENCE, ROW_PITCH, check_grid, common_centroid, elements,
-                              row_ordered)
+from clinch.placement import DUMMY, REFERENCE, check_grid, common_centroid, elements, row_ordered
 
 COLUMNS = 25
 ROWS = 29
@@ -29,11 +28,6 @@ def ordered():
 
 def active(column, row):
     return abs(column) <= HALF_COLUMNS and abs(row) <= HALF_ROWS
-
-
-def distance(position):
-    """Distance of a unit from the centre in nanometres."""
-    return math.hypot(position[0] * COLUMN_PITCH, position[1] * ROW_PITCH)
 
 
 def stage_positions(placement, stage):
@@ -87,22 +81,33 @@ def test_active_dummies_are_point_symmetric(common):
     assert sorted((-column, -row) for column, row in dummies) == dummies
 
 
-# Common centroid: stages in rings
+# Common centroid: stages share their radii
 
-def test_stage_4_around_the_centre(common):
-    positions = stage_positions(common, 4)
-    assert all(max(abs(column), abs(row)) == 1 for column, row in positions)
-    neighbours = {(column, row) for column in (-1, 0, 1) for row in (-1, 0, 1)} - {(0, 0)}
-    assert len(positions) == 8
-    assert set(positions) == neighbours
+def radius(placement, position):
+    """Distance from the centre over the active grid's half-widths."""
+    return math.hypot(*placement.edge(position))
 
 
-@pytest.mark.parametrize("inner, outer", [(3, 2), (2, 1)])
-def test_stages_lie_in_rings(common, inner, outer):
-    """The inner stage's farthest unit is no farther out than the outer stage's nearest, within a pitch."""
-    farthest = max(distance(position) for position in stage_positions(common, inner))
-    nearest = min(distance(position) for position in stage_positions(common, outer))
-    assert farthest <= nearest + max(COLUMN_PITCH, ROW_PITCH)
+@pytest.mark.parametrize("stage", [3, 4])
+def test_stages_3_and_4_on_a_ring_at_the_rms_radius(common, stage):
+    active = [position for position, name in common.units.items() if name not in (REFERENCE, DUMMY)]
+    rms = math.sqrt(sum(radius(common, position) ** 2 for position in active) / len(active))
+    assert all(abs(radius(common, position) - rms) < 0.05 for position in stage_positions(common, stage))
+
+
+@pytest.mark.parametrize("stage", [1, 2])
+def test_stages_1_and_2_span_the_grid(common, stage):
+    radii = [radius(common, position) for position in stage_positions(common, stage)]
+    assert min(radii) < 0.2
+    assert max(radii) > 1.1
+
+
+@pytest.mark.parametrize("element", [f"s{stage}_{index}" for stage in (1, 2) for index in range(8)])
+def test_elements_sample_every_direction(common, element):
+    """Dealt round-robin in angle, each element has units in all eight octants."""
+    octants = {int(math.degrees(math.atan2(row / HALF_ROWS, column / HALF_COLUMNS)) % 360 // 45)
+               for column, row in common.positions(element)}
+    assert octants == set(range(8))
 
 
 # Spine slots

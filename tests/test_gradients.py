@@ -1,0 +1,92 @@
+"""Gradient sensitivity of the placements: linear cancellation, the aims of R8, a hand calculation, bad input."""
+
+from pathlib import Path
+
+import pytest
+
+from clinch.gradients import GM_ID, GRADIENTS, LINEAR, markdown, sensitivity, table
+from clinch.placement import Placement, common_centroid, row_ordered
+
+COLUMNS = 25
+ROWS = 29
+
+# Aims of design review R8 in % per mV at the grid's edge.
+ELEMENT_AIM = 0.05
+RATIO_AIM = 0.1
+RATIOS = ("ratio_12", "ratio_23", "ratio_34")
+
+
+@pytest.fixture(scope="module")
+def common():
+    return common_centroid(COLUMNS, ROWS)
+
+
+@pytest.fixture(scope="module")
+def ordered():
+    return row_ordered(COLUMNS, ROWS)
+
+
+def flipped(placement):
+    """The placement mirrored left to right."""
+    return Placement(placement.columns, placement.rows,
+                     {(-column, row): name for (column, row), name in placement.units.items()})
+
+
+@pytest.mark.parametrize("gradient", LINEAR)
+def test_linear_gradients_cancel_in_the_common_centroid(common, gradient):
+    row = sensitivity(common, gradient)
+    assert all(abs(row[column]) < 1e-9 for column in ("s1 element",) + RATIOS)
+
+
+@pytest.mark.parametrize("gradient", [name for name in GRADIENTS if name not in LINEAR])
+def test_second_order_gradients_within_the_aims(common, gradient):
+    row = sensitivity(common, gradient)
+    assert abs(row["s1 element"]) <= ELEMENT_AIM
+    assert all(abs(row[ratio]) <= RATIO_AIM for ratio in RATIOS)
+
+
+def test_stage_4_element_against_a_hand_calculation(common):
+    # s4_0 sits at column 10 on the x axis, the active grid's half-width is
+    # 12 columns, and stage 4 is point-symmetric about the centre, so a
+    # linear x gradient moves it 9.2 /V x 1 mV x 10 / 12 = 0.7667 % from
+    # its stage mean, the largest of its stage.
+    assert common.positions("s4_0") == [(10, 0)]
+    assert sensitivity(common, "linear x")["s4 element"] == pytest.approx(0.92 * 10 / 12, abs=1e-9)
+    assert GM_ID == 9.2
+
+
+def test_row_ordered_copy_does_not_cancel(ordered):
+    assert abs(sensitivity(ordered, "linear y")["ratio_12"]) > 0.5
+
+
+def test_worst_element_kept_with_its_sign_both_ways(ordered):
+    """The largest deviation is picked by size, whichever sign it has."""
+    left = sensitivity(ordered, "linear x")["s1 element"]
+    right = sensitivity(flipped(ordered), "linear x")["s1 element"]
+    assert left < -0.05
+    assert right == pytest.approx(-left, abs=1e-12)
+
+
+def test_element_short_of_units_is_refused(common):
+    units = dict(common.units)
+    units[common.positions("s1_3")[0]] = "dummy"
+    with pytest.raises(ValueError, match="s1_3 has 63 units"):
+        sensitivity(Placement(COLUMNS, ROWS, units), "radial")
+
+
+def test_unknown_gradient_is_refused(common):
+    with pytest.raises(KeyError):
+        sensitivity(common, "cubic")
+
+
+def test_markdown_has_a_row_a_gradient(common):
+    lines = markdown(common).splitlines()
+    assert len(lines) == 2 + len(GRADIENTS)
+    assert "-0.000" not in "\n".join(lines)
+    assert set(table(common)) == set(GRADIENTS)
+
+
+def test_tables_in_the_doc_are_current(common, ordered):
+    text = (Path(__file__).parents[1] / "doc" / "dac_array.md").read_text()
+    for placement in (common, ordered):
+        assert markdown(placement) in text
