@@ -6,12 +6,12 @@ a met2 drop from each track falls past the OUTP, OUTN and TBUS straps to
 its switch pair. The pairs stand in one row with their tops aligned, so
 that their n-taps share one VDD rail. The supply enters on a met5 strap
 along the top, which feeds the met5 trunks of the array and of the bias
-cell's master. The pin sits on the array's trunk.
+cell's master. The pin sits on the strap where both feeds drop alike.
 """
 
 import klayout.db as kdb
 
-from .. import route, wire
+from .. import route, tech, wire
 from ..cells import Book, Cell
 from ..cells.bias import Bias
 from ..cells.guard_ring import MARGIN, RING_CONTACT_PITCH, TAP, ring
@@ -30,7 +30,8 @@ SWITCH_PITCH = 16900
 SWITCH_LEFT = 6000
 
 # Output straps below the channel, top to bottom, with their widths. Each
-# stays under 3 um, past which met3 needs a wider spacing.
+# stays under 3 um, past which met3 needs a wider spacing. The pins sit at
+# the stage-1 end, so that the largest currents cross the least strap.
 STRAPS = [("OUTP", 2500), ("OUTN", 2500), ("TBUS", 1000)]
 STRAP_SPACE = 500
 GAP = 2000
@@ -39,6 +40,13 @@ GAP = 2000
 RAIL = 2000
 TOP_STRAP = 20000
 BIAS_GAP = 5000
+
+# Supply currents of the units and of the bias cell in uA, extracted at tt
+# (doc/dac_array.md, First bench). The VDD pin divides the top strap between
+# the two trunks in the inverse ratio, so that the strap drops alike to the
+# array and to the master whose current the array copies.
+ARRAY_CURRENT = 651
+BIAS_CURRENT = 421
 
 # The bias cell's VBP and VBC tracks meet the array's right straps in the
 # third active row, between its VBC and VBP lines.
@@ -159,7 +167,9 @@ class DacArray(Cell):
         top = drawing.box("met5", trunks[0].left, strap_bottom, trunks[1].right, strap_bottom + TOP_STRAP)
         for trunk in trunks:
             drawing.box("met5", trunk.left, trunk.top - 10, trunk.right, top.bottom + 10)
-        pin = kdb.Box(trunks[0].left, top.bottom, trunks[0].right, top.top)
+        share = BIAS_CURRENT / (ARRAY_CURRENT + BIAS_CURRENT)
+        pin_x = tech.snap(trunks[0].center().x + share * (trunks[1].center().x - trunks[0].center().x))
+        pin = kdb.Box(pin_x - TOP_STRAP // 2, top.bottom, pin_x + TOP_STRAP // 2, top.top)
 
         # ground ring around everything, the ground rails tied to it
         interior = drawing.bbox().enlarged(MARGIN, MARGIN)
@@ -175,7 +185,7 @@ class DacArray(Cell):
         for port in ("IREF", "PD"):
             drawing.label("met3", port, bias[port])
         for port, box in straps.items():
-            drawing.label("met3", port, box)
+            drawing.label("met3", port, kdb.Box(box.left, box.bottom, box.left + box.height(), box.top))
         drawing.label("met3", REFERENCE.upper(), tracks[REFERENCE.upper()])
         for element, pair in pairs.items():
             drawing.label("met1", f"D{element[1:]}", pair["D"])

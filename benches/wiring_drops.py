@@ -1,0 +1,238 @@
+"""Wiring drops of the extracted element array with every element on OUTP.
+
+The sign-off runs it as a command bench, once a corner, with its header and
+the extracted netlist of dac_array. The array is held at one operating
+point with OUTP at 1.3 V and OUTN, TBUS and REF at 0.9 V, and every node
+voltage is read back. Each unit is told apart by its cascode's drain: a
+bus or REF for the array, VBP for the bias cell's master, VDD for a dummy.
+
+    signoff sim signoff/dac.toml wiring_drops --corner ss_hot
+"""
+
+import os
+import re
+import subprocess
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+OUTP = 1.3
+OTHERS = 0.9
+UNIT = (9.0, 12.0)
+CASCODE = (4.0, 0.5)
+ELEMENT = re.compile(r"bus(\d)_(\d)$")
+
+DECK = """Wiring drops of dac_array, every element on OUTP
+.include {header}
+.include {netlist}
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vpd pd 0 0
+Iref 0 iref 4u
+Voutp outp 0 {outp}
+Voutn outn 0 {others}
+Vtbus tbus 0 {others}
+Vref ref 0 {others}
+{bits}
+Xdut vdd vss iref pd outp outn tbus ref {pins} dac_array
+.nodeset v(xdut.vbp)=0.55 v(xdut.vbc)=0.45 v(iref)=0.9
+* Sparse 1.3, as in benches/array_currents.sp
+.option sparse
+.control
+op
+set filetype=ascii
+write {raw}
+quit
+.endc
+.end
+"""
+
+
+# One thread a run, and the kit's models read as HSPICE would.
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+
+
+def net_of(node):
+    """The net a piece of an extracted net belongs to, in lower case."""
+    return node.split("__", 1)[0].lower()
+
+
+def size(words):
+    """W and L of a device line, in um."""
+    found = dict(word.split("=", 1) for word in words if "=" in word)
+    try:
+        return float(found["w"]), float(found["l"])
+    except (KeyError, ValueError):
+        raise ValueError(f"no W and L in '{' '.join(words)[:80]}'") from None
+
+
+def read_netlist(path):
+    """Ports of dac_array and its pfets as (drain, gate, source, W, L)."""
+    ports, pfets, inside = None, [], False
+    lines = Path(path).read_text().replace("\n+", " ").splitlines()
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and words[1] == "dac_array":
+            ports, inside = words[2:], True
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "Xx" and any(word.endswith("pfet_01v8") for word in words):
+            if len(words) < 6:
+                raise ValueError(f"a pfet needs four terminals: '{line[:80]}'")
+            pfets.append((words[1].lower(), words[2].lower(), words[3].lower(), *size(words[6:])))
+    if ports is None:
+        raise ValueError(f"{path} holds no dac_array")
+    if not pfets:
+        raise ValueError(f"{path} holds no pfet in dac_array")
+    return ports, pfets
+
+
+def read_raw(path):
+    """Node voltages of an ascii raw file of one operating point, by node name."""
+    lines = Path(path).read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        names_at = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError):
+        raise ValueError(f"{path} is not an ascii raw file") from None
+    variables = [line.split() for line in lines[names_at:names_at + count]]
+    words = " ".join(lines[values_at:]).split()
+    if len(words) != count + 1 or any(len(variable) != 3 for variable in variables):
+        raise ValueError(f"{path} holds {len(words) - 1} values for {count} variables")
+    voltages = {}
+    for (_, name, kind), word in zip(variables, words[1:]):
+        if kind == "voltage":
+            name = re.sub(r"^v\((.+)\)$", r"\1", name)
+            voltages[name.removeprefix("xdut.")] = float(word)
+    return voltages
+
+
+def close(device, wanted):
+    return abs(device[3] - wanted[0]) < 1e-6 and abs(device[4] - wanted[1]) < 1e-6
+
+
+def units(pfets):
+    """Each unit source with its cascode: (owner, element, source node, cascode drain node).
+
+    The middle node of a unit may come in pieces, so the source and its
+    cascode are joined by net and not by node.
+    """
+    cascodes = defaultdict(list)
+    for device in pfets:
+        if close(device, CASCODE):
+            cascodes[net_of(device[2])].append(device)
+            cascodes[net_of(device[0])].append(device)
+    found = []
+    for device in pfets:
+        if not close(device, UNIT):
+            continue
+        ends = [device[0], device[2]]
+        supplied = [node for node in ends if net_of(node) == "vdd"]
+        if not supplied:
+            continue
+        source = supplied[0]
+        middle = net_of(ends[1] if source == ends[0] else ends[0])
+        for cascode in cascodes.get(middle, []):
+            far = cascode[0] if net_of(cascode[2]) == middle else cascode[2]
+            net = net_of(far)
+            match = ELEMENT.match(net)
+            if match:
+                found.append(("array", f"s{match[1]}_{match[2]}", source, far))
+            elif net == "ref":
+                found.append(("array", "ref", source, far))
+            elif net == "vbp":
+                found.append(("master", None, source, far))
+            elif net == "vdd":
+                found.append(("dummy", None, source, far))
+            else:
+                raise ValueError(f"a unit's cascode ends on {net}, which is no bus, REF, VBP or VDD")
+    return found
+
+
+def switches(pfets):
+    """The OUTP switch of each element: its bus node and its OUTP node."""
+    found = {}
+    for drain, _, source, *_ in pfets:
+        for bus, out in ((drain, source), (source, drain)):
+            match = ELEMENT.match(net_of(bus))
+            if match and net_of(out) == "outp":
+                found[f"s{match[1]}_{match[2]}"] = (bus, out)
+    return found
+
+
+def figures(pfets, voltages):
+    """The printed figures: supply drops and stack in mV and V, from the node voltages."""
+    def volt(node):
+        if node not in voltages:
+            raise ValueError(f"no voltage for node {node}")
+        return voltages[node]
+
+    pin, outp = volt("vdd"), volt("outp")
+    found = units(pfets)
+    drops = defaultdict(list)
+    for owner, _, source, _ in found:
+        drops[owner].append((pin - volt(source)) * 1e3)
+    for owner in ("array", "master"):
+        if not drops[owner]:
+            raise ValueError(f"no unit of the {owner} was found")
+    result = {
+        "vdd_drop_array_mv": sum(drops["array"]) / len(drops["array"]),
+        "vdd_drop_array_max_mv": max(drops["array"]),
+        "vdd_drop_master_mv": sum(drops["master"]) / len(drops["master"]),
+    }
+    result["master_below_array_mv"] = result["vdd_drop_master_mv"] - result["vdd_drop_array_mv"]
+
+    pairs = switches(pfets)
+    for stage in (1, 2, 3, 4):
+        bus, strap, stack = [], [], []
+        for index in range(8):
+            element = f"s{stage}_{index}"
+            if element not in pairs:
+                raise ValueError(f"no OUTP switch of {element} was found")
+            bus_node, out_node = pairs[element]
+            drains = [(source, drain) for _, name, source, drain in found if name == element]
+            if not drains:
+                raise ValueError(f"no unit of {element} was found")
+            bus.append(max(volt(drain) for _, drain in drains) - volt(bus_node))
+            strap.append(volt(out_node) - outp)
+            stack.extend(volt(source) - volt(drain) for source, drain in drains)
+        result[f"bus_drop_s{stage}_mv"] = max(bus) * 1e3
+        result[f"strap_drop_s{stage}_mv"] = max(strap) * 1e3
+        result[f"stack_s{stage}_v"] = min(stack)
+    return result
+
+
+def deck(header, netlist, ports, vdd, raw):
+    pins = [port.lower() for port in ports[8:]]
+    bits = [f"V{pin} {pin} 0 {vdd if pin.startswith('d') else 0}" for pin in pins]
+    return DECK.format(header=header, netlist=netlist, vdd=vdd, outp=OUTP, others=OTHERS,
+                       bits="\n".join(bits), pins=" ".join(pins), raw=raw)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    ports, pfets = read_netlist(netlist)
+    if [port.upper() for port in ports[:8]] != ["VDD", "VSS", "IREF", "PD", "OUTP", "OUTN", "TBUS", "REF"]:
+        raise ValueError(f"dac_array's ports begin {ports[:8]}")
+    raw = folder / "wiring_drops.raw"
+    path = folder / "wiring_drops.sp"
+    path.write_text(deck(os.environ["SIGNOFF_HEADER"], netlist, ports, os.environ["SIGNOFF_VDD"], raw))
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    run = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    (folder / "wiring_drops.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or not raw.exists():
+        raise RuntimeError(f"ngspice failed on {path}, see wiring_drops.log")
+    for name, value in figures(pfets, read_raw(raw)).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ValueError, RuntimeError, KeyError) as error:
+        print(f"wiring_drops: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,109 @@
+"""The wiring-drop bench's reading of an extracted netlist and an operating point."""
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+CASES = Path(__file__).parent / "cases" / "wiring_drops"
+SPEC = importlib.util.spec_from_file_location("wiring_drops", Path(__file__).parents[1] / "benches" / "wiring_drops.py")
+drops = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(drops)
+
+
+@pytest.fixture
+def netlist():
+    return drops.read_netlist(CASES / "dac_array.spice")
+
+
+@pytest.fixture
+def voltages():
+    return drops.read_raw(CASES / "op.raw")
+
+
+def test_units_told_apart(netlist):
+    owners = [owner for owner, *_ in drops.units(netlist[1])]
+    assert owners.count("array") == 32
+    assert owners.count("master") == 1
+    assert owners.count("dummy") == 1
+
+
+def test_figures_of_the_small_case(netlist, voltages):
+    # Every array unit sits 0.1 mV below the pin but s1_3 at 0.5 mV, so the
+    # mean is 3.6 / 32 mV. The master sits 0.3 mV below. s1_5's cascode
+    # drain is 4 mV above its switch, every other one 3 mV. Stage 1's
+    # switches are 2 mV above the pin, the others 1 mV.
+    found = drops.figures(netlist[1], voltages)
+    assert found["vdd_drop_array_mv"] == pytest.approx(3.6 / 32)
+    assert found["vdd_drop_array_max_mv"] == pytest.approx(0.5)
+    assert found["vdd_drop_master_mv"] == pytest.approx(0.3)
+    assert found["master_below_array_mv"] == pytest.approx(0.3 - 3.6 / 32)
+    assert found["bus_drop_s1_mv"] == pytest.approx(4)
+    assert [found[f"bus_drop_s{stage}_mv"] for stage in (2, 3, 4)] == pytest.approx([3, 3, 3])
+    assert found["strap_drop_s1_mv"] == pytest.approx(2)
+    assert found["strap_drop_s4_mv"] == pytest.approx(1)
+    assert found["stack_s1_v"] == pytest.approx(1.7999 - 1.306)
+    assert found["stack_s2_v"] == pytest.approx(1.7999 - 1.305)
+
+
+@pytest.mark.parametrize("element", ["1_0", "1_7"])
+def test_largest_bus_drop_found_at_either_end(netlist, voltages, element):
+    voltages = dict(voltages, **{"bus1_5__d": 1.305, f"bus{element}__d": 1.3075})
+    assert drops.figures(netlist[1], voltages)["bus_drop_s1_mv"] == pytest.approx(5.5)
+
+
+@pytest.mark.parametrize("element", ["1_0", "4_7"])
+def test_least_stack_found_at_either_end(netlist, voltages, element):
+    voltages = dict(voltages, **{f"vdd__p{element}": 1.79})
+    stage = element[0]
+    assert drops.figures(netlist[1], voltages)[f"stack_s{stage}_v"] == pytest.approx(1.79 - 1.305)
+
+
+def test_missing_node_fails(netlist, voltages):
+    del voltages["bus2_3__s"]
+    with pytest.raises(ValueError, match="bus2_3__s"):
+        drops.figures(netlist[1], voltages)
+
+
+def test_missing_switch_fails(netlist, voltages):
+    pfets = [device for device in netlist[1] if device[0] != "outp__p3_2"]
+    with pytest.raises(ValueError, match="s3_2"):
+        drops.figures(pfets, voltages)
+
+
+def test_unknown_cascode_drain_fails(netlist):
+    pfets = [("tbus__x", *device[1:]) if device[0] == "bus2_2__d" else device for device in netlist[1]]
+    with pytest.raises(ValueError, match="tbus"):
+        drops.units(pfets)
+
+
+def test_netlist_without_the_array_fails(tmp_path):
+    path = tmp_path / "other.spice"
+    path.write_text(".subckt other A B\nR0 A B 1\n.ends\n")
+    with pytest.raises(ValueError, match="no dac_array"):
+        drops.read_netlist(path)
+
+
+def test_device_without_size_fails(tmp_path):
+    path = tmp_path / "bad.spice"
+    path.write_text(".subckt dac_array VDD\nX0 a b c VDD sky130_fd_pr__pfet_01v8 w=9\n.ends\n")
+    with pytest.raises(ValueError, match="no W and L"):
+        drops.read_netlist(path)
+
+
+@pytest.mark.parametrize("cut", ["values", "header"])
+def test_garbled_raw_fails(tmp_path, cut):
+    text = (CASES / "op.raw").read_text()
+    text = text.rsplit("\n", 3)[0] + "\n" if cut == "values" else text.replace("Variables:\n", "")
+    path = tmp_path / "op.raw"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        drops.read_raw(path)
+
+
+def test_deck_holds_every_pin(netlist):
+    text = drops.deck("header.spice", "netlist.spice", netlist[0], "1.8", "out.raw")
+    assert ".include header.spice" in text and ".include netlist.spice" in text
+    assert "Vd4_7 d4_7 0 1.8" in text and "Vt1_0 t1_0 0 0" in text
+    assert f"Voutp outp 0 {drops.OUTP}" in text
+    assert "write out.raw" in text
