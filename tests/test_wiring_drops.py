@@ -16,9 +16,39 @@ def netlist():
     return drops.read_netlist(CASES / "dac_array.spice")
 
 
+# An ascii raw file of one operating point as ngspice writes it, cut to three variables.
+RAW = """Title: Wiring drops of dac_array, every element on OUTP
+Date: Wed Dec 23 01:12:00  2026
+Plotname: Operating Point
+Flags: real
+No. Variables: 3
+No. Points: 1
+Variables:
+\t0\tv(vdd)\tvoltage
+\t1\tv(xdut.bus1_0__a_4022_n9415t56)\tvoltage
+\t2\ti(vdd)\tcurrent
+Values:
+ 0\t1.800000000000000e+00
+\t1.346490000000000e+00
+\t-1.070000000000000e-03
+"""
+
+
 @pytest.fixture
 def voltages():
-    return drops.read_raw(CASES / "op.raw")
+    lines = (CASES / "voltages.csv").read_text().splitlines()[1:]
+    return {node: float(volts) for node, volts in (line.split(",") for line in lines)}
+
+
+@pytest.fixture
+def raw(tmp_path):
+    path = tmp_path / "op.raw"
+    path.write_text(RAW)
+    return path
+
+
+def test_raw_file_read(raw):
+    assert drops.read_raw(raw) == {"vdd": 1.8, "bus1_0__a_4022_n9415t56": 1.34649}
 
 
 def test_units_told_apart(netlist):
@@ -92,13 +122,11 @@ def test_device_without_size_fails(tmp_path):
 
 
 @pytest.mark.parametrize("cut", ["values", "header"])
-def test_garbled_raw_fails(tmp_path, cut):
-    text = (CASES / "op.raw").read_text()
-    text = text.rsplit("\n", 3)[0] + "\n" if cut == "values" else text.replace("Variables:\n", "")
-    path = tmp_path / "op.raw"
-    path.write_text(text)
+def test_garbled_raw_fails(raw, cut):
+    text = RAW.rsplit("\n", 2)[0] + "\n" if cut == "values" else RAW.replace("Variables:\n", "")
+    raw.write_text(text)
     with pytest.raises(ValueError):
-        drops.read_raw(path)
+        drops.read_raw(raw)
 
 
 def test_deck_holds_every_pin(netlist):
