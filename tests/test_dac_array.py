@@ -8,9 +8,11 @@ import klayout.db as kdb
 import pytest
 
 from clinch import route
-from clinch.blocks.dac_array import COLUMNS, ROWS, DacArray, port_names
+from clinch.blocks.dac_array import (ARRAY_CURRENT, BIAS_CURRENT, COLUMNS, ROWS, SWITCH_LEFT, SWITCH_PITCH, DacArray,
+                                   port_names)
 from clinch.cells import Book, write
 from clinch.placement import STAGE_UNITS, elements, row_ordered, stage_of
+from clinch.tech import LAYER
 
 BENCH = Path(__file__).parent.parent / "benches" / "array_currents.sp"
 
@@ -127,3 +129,29 @@ def test_bench_sets_every_bus():
     guesses = " ".join(line for line in text.splitlines() if line.startswith(".nodeset"))
     for element in elements():
         assert re.search(rf"v\(xdut\.bus{element[1:]}\)=\d", guesses), element
+
+
+def labels(layout, layer):
+    """Label texts of the top cell on one metal, with their places."""
+    shapes = layout.top_cell().shapes(layout.layer(*LAYER[layer + "_label"]))
+    return {shape.text.string: shape.text.trans.disp for shape in shapes.each() if shape.is_text()}
+
+
+def test_output_pins_at_the_stage_1_end(written):
+    found = labels(written, "met3")
+    first_pair = SWITCH_LEFT + SWITCH_PITCH
+    for port in ("OUTP", "OUTN", "TBUS"):
+        assert found[port].x < first_pair, port
+
+
+def test_supply_pin_between_the_trunks(block, written):
+    book = Book()
+    array_trunk = book.get(block.array).supply.center().x
+    bias_trunk = book.get(block.bias).terminals["VDD"].center().x
+    pin = labels(written, "met5")["VDD"]
+    share = BIAS_CURRENT / (ARRAY_CURRENT + BIAS_CURRENT)
+    top = written.top_cell()
+    bias_x = next(instance.trans.disp.x for instance in top.each_inst() if instance.cell.name == "bias")
+    expected = array_trunk + share * (bias_x + bias_trunk - array_trunk)
+    assert abs(pin.x - expected) <= 10
+    assert array_trunk < pin.x < bias_x + bias_trunk
