@@ -120,30 +120,31 @@ def common_centroid(columns, rows):
     units = {(0, 0): REFERENCE}
 
     # stages 3 and 4 on one ring at the active grid's rms radius, the ring's
-    # pairs at evenly spaced angles, every fifth pair stage 4
+    # pairs at evenly spaced angles, one in five of them stage 4
     ring_pairs = (STAGE_UNITS[3] + STAGE_UNITS[4]) * ELEMENTS // 2
     size = math.sqrt(sum(radius(position) for position in active) / len(active))
     ring = []
     for index in range(ring_pairs):
-        turn = index * math.pi / ring_pairs
-        target = (size * math.cos(turn), size * math.sin(turn))
+        heading = index * math.pi / ring_pairs
+        target = (size * math.cos(heading), size * math.sin(heading))
         ring.append(min((position for position in active if position not in ring),
                         key=lambda position: math.dist(empty.edge(position), target)))
-    stage_4 = ring[::5]
+    stage_4 = ring[::(STAGE_UNITS[3] + STAGE_UNITS[4]) // STAGE_UNITS[4]]
     for index, position in enumerate(stage_4):
         units[position] = f"s4_{index}"
         units[mirror(position)] = f"s4_{index + ELEMENTS // 2}"
     deal(units, [position for position in ring if position not in stage_4], [f"s3_{index}" for index in range(ELEMENTS)])
 
-    # stages 1 and 2 interleaved in shells of equal radius, every fifth pair
-    # of a shell by angle stage 2, each stage dealt round-robin in angle
+    # stages 1 and 2 interleaved in shells of equal radius, the middle pair
+    # of every five by angle stage 2, each stage dealt round-robin in angle
     rest = [position for position in active if position not in ring]
+    group = (STAGE_UNITS[1] + STAGE_UNITS[2]) // STAGE_UNITS[2]
     for shell in range(len(rest) // SHELL):
         band = sorted(rest[shell * SHELL:(shell + 1) * SHELL], key=lambda position: (angle(position), position))
         turn = shell * SHELL_TURN
         names = {stage: [f"s{stage}_{(index + turn) % ELEMENTS}" for index in range(ELEMENTS)] for stage in (1, 2)}
-        deal(units, band[2::5], names[2])
-        deal(units, [position for index, position in enumerate(band) if index % 5 != 2], names[1])
+        deal(units, [position for index, position in enumerate(band) if index % group == group // 2], names[2])
+        deal(units, [position for index, position in enumerate(band) if index % group != group // 2], names[1])
 
     # the corners hold dummies
     deal(units, dummies, [DUMMY])

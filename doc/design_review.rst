@@ -331,9 +331,20 @@ Fourth round: the drawn array
      - medium
      - Pairs dealt round-robin by angle, stages sharing their radii, and a
        table of each stage's sensitivity to second-order gradients.
-     - Not answered yet, and no pending row holds the table. The
-       placement still deals in wedges. The gradient study, pending as
-       ``clinch:study:gradient``, is planned with linear gradients only.
+     - Answered by the placement of ``clinch/placement.py``. The stages
+       share their radii, stages 3 and 4 on one ring at the grid's rms
+       radius, and each stage deals its pairs round-robin in angle.
+       ``clinch/gradients.py`` tables every stage's sensitivity to linear,
+       squared, saddle and radial gradients for both placements, and
+       ``tests/test_gradients.py`` holds the linear entries of the common
+       centroid at zero and every second-order entry within 0.05 % per mV
+       for the stage-1 element and 0.1 % for the ratios. The largest is
+       0.011 %. A stage-4 element alone now sees a linear gradient, 0.77 %
+       per mV (``doc/dac_array.md``, Gradient sensitivity), and the
+       stage-4 units no longer stand next to the centre, as the
+       architecture's placement check asks. That check and the simulated
+       gradient study, pending as ``clinch:check:placement`` and
+       ``clinch:study:gradient``, are still to be built.
    * - R9
      - The extracted wiring takes about 10 mV of a stage-1 stack's 16 mV
        of room at ss 85 C, and the bias master sits 1.3 mV below the array.
@@ -342,6 +353,14 @@ Fourth round: the drawn array
        array is 0.033 % against 0.034 % on the schematic. The pins go to
        the stage-1 end where a redraw allows, and the master and the array
        are fed from one point or the gain error is said plainly.
-     - Not answered yet. The compliance row ``dac:spec:fs_change*`` is
-       pending, and ``doc/dac_array.md`` gives the master's supply drop as
-       the review measured it.
+     - Answered for the feed and the pins. The OUTP, OUTN and TBUS pins
+       sit at the stage-1 end of their straps, and the VDD pin divides the
+       top strap between the trunks of the array and of the bias cell in
+       the inverse ratio of their currents. ``benches/wiring_drops.py``
+       reads the extracted array with every element on OUTP at 1.3 V. At
+       ss 85 C the master sits 0.021 mV above the array, about 0.02 % of
+       gain, a stage-1 bus drops at most 4.96 mV, a stage-1 switch output
+       stands 3.39 mV above the pin, and the least stage-1 stack is
+       0.446 V against the 0.434 V it needs (``doc/dac_array.md``, Wiring
+       drops). The compliance row ``dac:spec:fs_change*`` is still
+       pending.

@@ -18,6 +18,8 @@ netlist beside its GDS from the same description.
 | `make views` | copies the built netlists to `views/`, where `[[rebuilt]]` holds them equal |
 | `python3 benches/unit_sizing.py` | reruns the unit sizing study and writes `doc/unit_sizing.md` |
 | `python3 benches/supply_network.py NETLIST` | counts the resistors, nodes, largest node degree and value range of VDD and VSS in an extracted netlist |
+| `python3 -m clinch.gradients` | prints the placement's sensitivity to linear and second-order threshold gradients, as tabled in `doc/dac_array.md` |
+| `signoff sim signoff/dac.toml wiring_drops --corner ss_hot` | prints the supply, bus and strap drops of the extracted array with every element on OUTP at 1.3 V |
 
 On a fresh machine `.ci/run` installs what the tests need (Python packages
 with pip, and make from Debian where it is missing) and then calls
@@ -43,8 +45,9 @@ row, a run ends SIGNOFF OPEN at best.
 | `clinch/cells/` | unit source, switch pair, guard ring, element slice, current mirror, poly resistor, bias, unit array |
 | `clinch/blocks/` | the element array `dac_array` |
 | `clinch/placement.py` | common-centroid and row-ordered placement of the array's units |
+| `clinch/gradients.py` | the placement's sensitivity to threshold gradients, from the placed coordinates |
 | `clinch/route.py` | the array's router on fixed tracks |
-| `benches/` | ngspice decks, one per bench, the unit sizing study with its wake stand-in, and the bias study |
+| `benches/` | ngspice decks, one per bench, the unit sizing study with its wake stand-in, the bias study, and the readers of the extracted array (supply network, wiring drops) |
 | `signoff/` | `dac.toml`, the locked limits copy, `pending` |
 | `views/` | committed netlists, held equal to the built ones |
 | `tests/` | pytest, with own inputs in `tests/cases/` |
@@ -60,7 +63,7 @@ row, a run ends SIGNOFF OPEN at best.
 | `element_slice` | one stage-4 element inside both rings | `doc/element_slice.md` |
 | `current_mirror` | nfet mirror of unit W = 0.5 um, L = 2 um in the ratio 1 : 100 : 10, in one common-centroid row with dummies | the mirror of `bias` |
 | `current_mirror_p` | pfet mirror of unit W = 2 um, L = 1 um in the ratio 2 : 4 | the primitive's pfet form |
-| `poly_resistor` | keep-alive resistor of the bias cell: twelve xhigh poly bodies 0.35 by 40 um in series, in a p-tap ring | 3.54 MOhm at tt |
+| `poly_resistor` | the poly resistor primitive, signed off alone: twelve xhigh poly bodies 0.35 by 40 um in series, in a p-tap ring | 3.54 MOhm at tt. The bias cell draws its keep-alive resistor `bias_keep_alive` with the same generator as 40 bodies of 12 um |
 | `bias` | IREF mirror, a master of 400 units, the VBC diode and the power-down keep-alive | `doc/bias.md` |
 | `dac_array` | the element array: 681 units in a common-centroid grid with 276 dummies, 32 switch pairs, the bias cell and the rings | `doc/dac_array.md` |
 | `dac_array_rows` | the same array with its units in row order, for the gradient study; built, never signed off | `doc/dac_array.md` |
