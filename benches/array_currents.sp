@@ -127,11 +127,10 @@ Xdut vdd vss iref pd outp outn tbus ref
 .option sparse
 
 * CPU budget: a point of the schematic takes 12 s of one core, 9.5 s of it
-* reading the netlist. A point of the extracted array takes about 3 minutes,
-* half a minute of it reading and most of the rest Sparse's first ordering
-* of the matrix, so the 16 points take about 50 CPU-minutes a corner. At
-* ff_cold Newton gives way to gmin stepping, and a point takes about
-* 20 minutes.
+* reading the netlist. A point of the extracted array takes about 7 minutes,
+* 40 s of it reading and the rest Sparse's first ordering and its factoring,
+* so the 16 points take about 110 CPU-minutes a corner. At ff_cold Newton
+* gives way to gmin stepping, and a point took 72 minutes.
 
 .control
 op

@@ -322,7 +322,8 @@ Fourth round: the drawn array
        15,740 with at most 25. With Sparse 1.3 the first bench converges
        from its first guesses without gmin stepping at every corner but
        ff_cold, while KLU fell into gmin stepping at tt. An operating
-       point still takes about 3 minutes after the netlist is read, not 5 s
+       point took about 3 minutes after the netlist is read, not 5 s, and
+       about 7 minutes on the round-robin placement of R8
        (``doc/dac_array.md``, Supply and First bench; ``README.md``), and
        no pending row holds the target.
    * - R8

@@ -107,34 +107,51 @@ array every run used ngspice on one thread, with the bench deck, the
 header that `signoff sim signoff/dac.toml array_currents --corner
 tt,ss_cold,ss_hot,ff_cold,ff_hot --at point=0` wrote for each corner, and
 the netlist of `signoff extract signoff/dac.toml dac_array`, five or six
-runs at a time. The 16 points at tt ran with the bench's earlier guess of
-0.6 V on VBP, the corners with its present one of 0.55 V. The Monte Carlo
-sample's header takes the kit's ff_mm section in place of ff, with seed 1.
-The reading time is ngspice's own report, which grows when other
-runs share the machine.
+runs at a time. The Monte Carlo sample's header is the one that `signoff
+sim ... --samples 2` writes for sample 1, with the kit's mismatch switched
+on and seed 1. The reading time is ngspice's own report, which grows when
+other runs share the machine.
 
 | Netlist | Devices, resistors, capacitors | Reading | One point after reading |
 |---|---|---|---|
 | schematic | 3,428, 0, 0 | 9.5 s, 2.8 GB | 2.4 s, 29 Newton iterations |
 | extracted at 12e39b6, KLU | 3,428, 179,446, 38,937 | 40 s, 3.0 GB | not converged after 45 min |
-| extracted, tree of `doc/dac_array.md`, KLU | 3,428, 46,454, 32,165 | 23 to 47 s, 3 GB | Newton fails after 41 s, gmin stepping not done after 8 min |
-| extracted, tree, Sparse 1.3 | 3,428, 46,454, 32,165 | 23 to 47 s, 3 GB | 163 to 177 s, 29 Newton iterations |
+| extracted, tree at 1b20c1a, KLU | 3,428, 46,454, 32,165 | 23 to 47 s, 3 GB | Newton fails after 41 s, gmin stepping not done after 8 min |
+| extracted, tree at 1b20c1a, Sparse 1.3 | 3,428, 46,454, 32,165 | 23 to 47 s, 3 GB | 163 to 193 s, 29 Newton iterations |
+| extracted, round-robin placement, KLU | 3,428, 46,569, 34,314 | about 40 s, 3 GB | singular matrix at a node of the keep-alive resistor, gmin stepping not done after 18 min |
+| extracted, round-robin placement, Sparse 1.3 | 3,428, 46,569, 34,314 | about 40 s, 3 GB | 442 s, 29 Newton iterations |
 
-| Corner of the extracted array, point 0 | Wall time of the run, reading included | How it converged |
-|---|---|---|
-| tt | 2 min 51 s | Newton |
-| ss_cold | 3 min 23 s | Newton |
-| ss_hot | 2 min 49 s | Newton |
-| ff_hot | 2 min 37 s | Newton |
-| ff_cold | not converged after 18 min, when it was stopped | Newton fails after 5 min 12 s, then gmin stepping |
-| ff_cold, Monte Carlo sample 1 | 17 min 38 s | Newton fails after 5 min 15 s, then gmin stepping |
+The round-robin placement doubled the time of a point. Run side by side
+with `rusage all`, the netlist of 1b20c1a took 193 s after reading, 118 s
+of it in Sparse's first ordering and 53 s factoring, and that of the
+round-robin placement 442 s, 196 s ordering and 223 s factoring. Without
+their capacitors the two took 36 s and 163 s. Each element's bus now
+reaches units in every column, which joins the rows' VDD, VBP and VBC
+pieces across the whole array. A minimum-degree ordering of the same
+matrix pattern (scipy's `splu`, MMD on A + A') fills 0.42 million entries
+for 1b20c1a and 0.68 million for the round-robin placement without
+capacitors, and 0.30 million for either with the bus resistors left out.
+Loosening Sparse's pivot rule to `pivrel=1e-5` made the point slower, 458 s.
 
-The 16 points at tt took 3 min 7 s to 3 min 45 s each. The targets of
-design review R7, 5 s for one point after reading and 40 s for a Monte
-Carlo sample of six points, are missed by a factor of about 30
-(`doc/dac_array.md`, First bench). At ff_cold the bench's first guesses
-are too far from the operating point, and Newton gives way to gmin
-stepping. With the earlier guess of 0.6 V, `signoff sim` itself took
-19 min 42 s for ff_cold and 9 min 53 s for ss_cold, both through gmin
-stepping, and 29 min 16 s for the five corners three at a time, its
-extraction of 6 to 7 minutes included.
+| Corner of the extracted array, point 0 | Tree at 1b20c1a | Round-robin placement | How it converged |
+|---|---|---|---|
+| tt | 2 min 51 s | 6 min 19 s | Newton |
+| ss_cold | 3 min 23 s | 10 min 16 s | Newton |
+| ss_hot | 2 min 49 s | 6 min 42 s | Newton |
+| ff_hot | 2 min 37 s | 6 min 29 s | Newton |
+| ff_cold | not converged after 18 min, when it was stopped | 71 min 46 s | Newton fails, then gmin stepping |
+| tt, Monte Carlo sample 1 | not run | 6 min 53 s | Newton |
+| ff_cold, Monte Carlo sample 1 | 17 min 38 s | not run | Newton fails, then gmin stepping |
+
+The 16 points at tt on the round-robin placement took 6 min 16 s to
+6 min 53 s each, six at a time. The targets of design review R7, 5 s for
+one point after reading and 40 s for a Monte Carlo sample of six points,
+are missed by a factor of about 80 (`doc/dac_array.md`, First bench). At
+ff_cold the bench's first guesses are too far from the operating point,
+and Newton gives way to gmin stepping. Its 72 minutes on the round-robin
+placement are past the bench's allowance of 30 minutes in
+`signoff/dac.toml`, so `signoff sim` would stop that run. With the earlier guess of 0.6 V,
+`signoff sim` itself took 19 min 42 s for ff_cold and 9 min 53 s for
+ss_cold on the netlist of 1b20c1a, both through gmin stepping, and
+29 min 16 s for the five corners three at a time, its extraction of 6 to
+7 minutes included.

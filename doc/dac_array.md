@@ -195,8 +195,10 @@ the least voltage across a unit's stack.
 The figures below were made by running the script as the sign-off runs a
 command bench, with SIGNOFF_HEADER set to the header that `signoff sim`
 writes for the corner and SIGNOFF_NETLIST to the netlist of `signoff
-extract signoff/dac.toml dac_array`, on the drawing of this commit. Drops
-are in mV.
+extract signoff/dac.toml dac_array`, on the drawing of this commit.
+`signoff sim signoff/dac.toml wiring_drops --corner ss_hot`, which
+extracts the array again, printed the same ss 85 C figures to every digit
+it prints, in 15 minutes. Drops are in mV.
 
 | Figure | tt | ss 85 C |
 |---|---|---|
@@ -222,7 +224,9 @@ The master sits 0.021 mV above the array, which runs the array about
 trunk of the array meets the strap, as it was drawn before, the master's
 421 uA would cross about 390 um of the 20 um strap, 0.56 Ohm, and the
 master would sit about 0.24 mV below the array. That is an estimate from
-the drawing, not a run.
+the drawing, not a run, but the full scale of the first bench fell by
+0.20 % when the pin moved (First bench below), close to the 0.22 % that
+0.24 mV would cost.
 
 At ss 85 C the least stack of a stage-1 unit is 0.446 V, against the
 0.434 V that the unit's stack needs there (`doc/unit_sizing.md`), so the
@@ -313,7 +317,12 @@ ordering. The coupling capacitors of the units' middle nodes to VBP, VBC
 and VDD, which the sign-off spreads over four nodes of each net, make the
 ordering slow. Without its middle-node metal each unit still couples a
 few attofarads, and each of the four VBP nodes still meets about 1,330
-nets. The times are in the README.
+nets. These times were taken on the wedge placement of commit 1b20c1a.
+On the round-robin placement (Placement above) a point takes about
+7 minutes after reading, 196 s of it ordering and 223 s factoring, and
+163 s without the capacitors. Every element's bus now reaches every
+column, which ties the rows' supply and bias pieces together across the
+array and adds fill to the factors. The times are in the README.
 
 The extracted figures at tt below come from the 16 points run with ngspice
 on one thread each, six at a time, from the bench deck, the header that
