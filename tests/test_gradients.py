@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from clinch.gradients import GM_ID, GRADIENTS, LINEAR, markdown, sensitivity, table
-from clinch.placement import Placement, common_centroid, row_ordered
+from clinch.placement import Placement
 
 COLUMNS = 25
 ROWS = 29
@@ -14,16 +14,6 @@ ROWS = 29
 ELEMENT_AIM = 0.05
 RATIO_AIM = 0.1
 RATIOS = ("ratio_12", "ratio_23", "ratio_34")
-
-
-@pytest.fixture(scope="module")
-def common():
-    return common_centroid(COLUMNS, ROWS)
-
-
-@pytest.fixture(scope="module")
-def ordered():
-    return row_ordered(COLUMNS, ROWS)
 
 
 def flipped(placement):

@@ -5,7 +5,7 @@ import math
 import pytest
 
 from clinch import route
-from clinch.placement import DUMMY, REFERENCE, check_grid, common_centroid, elements, row_ordered
+from clinch.placement import DUMMY, REFERENCE, check_grid, elements
 
 COLUMNS = 25
 ROWS = 29
@@ -14,16 +14,6 @@ HALF_ROWS = ROWS // 2
 
 # Units an element, by stage.
 UNITS = {"s1": 64, "s2": 16, "s3": 4, "s4": 1}
-
-
-@pytest.fixture(scope="module")
-def common():
-    return common_centroid(COLUMNS, ROWS)
-
-
-@pytest.fixture(scope="module")
-def ordered():
-    return row_ordered(COLUMNS, ROWS)
 
 
 def active(column, row):
