@@ -339,8 +339,8 @@ Fourth round: the drawn array
        squared, saddle and radial gradients for both placements, and
        ``tests/test_gradients.py`` holds the linear entries of the common
        centroid at zero and every second-order entry within 0.05 % per mV
-       for the stage-1 element and 0.1 % for the ratios. The largest is
-       0.011 %. A stage-4 element alone now sees a linear gradient, 0.77 %
+       for the stage-1 element and 0.1 % for the ratios. The largest are
+       0.011 % and 0.012 %. A stage-4 element alone now sees a linear gradient, 0.77 %
        per mV (``doc/dac_array.md``, Gradient sensitivity), and the
        stage-4 units no longer stand next to the centre, as the
        architecture's placement check asks. That check and the simulated

@@ -108,8 +108,9 @@ figures of design review R8: a stage-1 element deviates 0.334 % per mV
 under x squared, 0.342 % under y squared and 0.405 % under the saddle, and
 the radial bowl moves ratio_12 by 0.568 % and ratio_23 by 0.139 %. The
 round-robin placement meets the review's aims of 0.05 % for the element
-and 0.1 % for each ratio in every second-order entry, with the largest,
-0.011 %, on the stage-1 element under y squared. What it gives up is the
+and 0.1 % for each ratio in every second-order entry. The largest are
+0.011 % for the stage-1 element under y squared and 0.012 % for ratio_12
+under the radial bowl. What it gives up is the
 stage-4 element's immunity to a linear gradient, 0.77 % per mV against
 0.08 % before.
 
