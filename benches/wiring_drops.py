@@ -22,6 +22,9 @@ UNIT = (9.0, 12.0)
 CASCODE = (4.0, 0.5)
 ELEMENT = re.compile(r"bus(\d)_(\d)$")
 
+# First guesses of each stage's bus above its output, as in benches/array_currents.sp.
+BUS_ABOVE = {1: 0.17, 2: 0.16, 3: 0.13, 4: 0.07}
+
 DECK = """Wiring drops of dac_array, every element on OUTP
 .include {header}
 .include {netlist}
@@ -35,9 +38,11 @@ Vtbus tbus 0 {others}
 Vref ref 0 {others}
 {bits}
 Xdut vdd vss iref pd outp outn tbus ref {pins} dac_array
+* first guesses as in benches/array_currents.sp, the buses above OUTP
 .nodeset v(xdut.vbp)=0.55 v(xdut.vbc)=0.45 v(iref)=0.9
-* Sparse 1.3, as in benches/array_currents.sp
-.option sparse
+{guesses}
+* the header's KLU, at the reltol that meets a tighter solution within 1 ppm
+.option reltol=1e-4
 .control
 op
 set filetype=ascii
@@ -208,8 +213,10 @@ def figures(pfets, voltages):
 def deck(header, netlist, ports, vdd, raw):
     pins = [port.lower() for port in ports[8:]]
     bits = [f"V{pin} {pin} 0 {vdd if pin.startswith('d') else 0}" for pin in pins]
+    guesses = [".nodeset " + " ".join(f"v(xdut.bus{stage}_{index})={OUTP + above:.2f}" for index in range(8))
+               for stage, above in BUS_ABOVE.items()]
     return DECK.format(header=header, netlist=netlist, vdd=vdd, outp=OUTP, others=OTHERS,
-                       bits="\n".join(bits), pins=" ".join(pins), raw=raw)
+                       bits="\n".join(bits), pins=" ".join(pins), raw=raw, guesses="\n".join(guesses))
 
 
 def main():

@@ -8,8 +8,8 @@ import klayout.db as kdb
 import pytest
 
 from clinch import route
-from clinch.blocks.dac_array import (ARRAY_CURRENT, BIAS_CURRENT, COLUMNS, ROWS, SWITCH_LEFT, SWITCH_PITCH, DacArray,
-                                   port_names)
+from clinch.blocks.dac_array import (ARRAY_CURRENT, BIAS_CURRENT, COLUMNS, GROUND_GAP, GROUND_STRAP, ROWS, SWITCH_LEFT,
+                                   SWITCH_PITCH, DacArray, port_names)
 from clinch.cells import Book, write
 from clinch.placement import STAGE_UNITS, elements, row_ordered, stage_of
 from clinch.tech import LAYER
@@ -110,18 +110,21 @@ def test_bench_instance_follows_the_ports():
 
 
 def test_bench_reads_each_element_once():
+    """Point p steers element 2p to TBUS and 2p + 1 to OUTN, and restores the pair before."""
     text = BENCH.read_text()
-    for index, element in enumerate(elements()):
-        point, odd = divmod(index, 2)
-        if odd:
-            pattern = rf"^Bd{element[1:]} d{element[1:]} 0 V = .*v\(selected\) - {point}\) > 0.5\)$"
-            read = rf"^if \$&point = {point}\n  let \w+ = tbus_ua\n  let {element}_ua = outn_ua$"
-        else:
-            pattern = rf"^Bt{element[1:]} t{element[1:]} 0 V = .*v\(selected\) - {point}\) < 0.5\)$"
-            read = rf"^if \$&point = {point}\n  let {element}_ua = tbus_ua$"
-        assert re.search(pattern, text, re.M), element
-        assert re.search(read, text, re.M), element
-    assert re.search(r"^Vpoint selected 0 \{point\}$", text, re.M)
+    order = elements()
+    for point in range(16):
+        test, out = order[2 * point][1:], order[2 * point + 1][1:]
+        block = re.search(rf"(?ms)^\* point {point}\n(.*?)^print ", text)
+        assert block, point
+        steps = block[1].splitlines()
+        restore = [] if point == 0 else [f"alter vt{order[2 * point - 2][1:]} dc = 0",
+                                         f"alter vd{order[2 * point - 1][1:]} dc = high"]
+        assert steps[:len(restore) + 3] == restore + [f"alter vt{test} dc = high", f"alter vd{out} dc = 0", "op"]
+        assert f"let s{test}_ua = i(vtbus) * 1e6" in steps
+        assert f"let s{out}_ua = i(voutn) * 1e6" in steps
+    assert len(re.findall(r"^op$", text, re.M)) == 16
+    assert "B" not in {line[0] for line in text.splitlines() if line}
 
 
 def test_bench_sets_every_bus():
@@ -155,3 +158,14 @@ def test_supply_pin_between_the_trunks(block, written):
     expected = array_trunk + share * (bias_x + bias_trunk - array_trunk)
     assert abs(pin.x - expected) <= 10
     assert array_trunk < pin.x < bias_x + bias_trunk
+
+
+def test_ground_pin_beside_the_bias_cell(written):
+    """The VSS pin sits on the bias cell's own strap at the right edge, below the bias cell."""
+    top = written.top_cell()
+    bias = next(instance for instance in top.each_inst() if instance.cell.name == "bias")
+    bias_box = bias.bbox()
+    pin = labels(written, "met1")["VSS"]
+    assert bias_box.center().x < pin.x < top.bbox().right
+    assert top.bbox().right - pin.x < GROUND_STRAP
+    assert bias_box.bottom - GROUND_GAP - GROUND_STRAP < pin.y < bias_box.bottom

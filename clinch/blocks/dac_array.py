@@ -7,6 +7,8 @@ its switch pair. The pairs stand in one row with their tops aligned, so
 that their n-taps share one VDD rail. The supply enters on a met5 strap
 along the top, which feeds the met5 trunks of the array and of the bias
 cell's master. The pin sits on the strap where both feeds drop alike.
+The bias cell's ground leaves on its own strap to the VSS pin at the
+block's right edge, so that the guard rings carry no current.
 """
 
 import klayout.db as kdb
@@ -40,6 +42,14 @@ GAP = 2000
 RAIL = 2000
 TOP_STRAP = 20000
 BIAS_GAP = 5000
+
+# The bias cell's ground strap under the mirror rail, as wide as the top
+# strap, joined to the rail by fingers. The gap keeps the rail's neighbours
+# clear of the spacing that met1 wider than 3 um needs (m1.3b, 0.28 um).
+GROUND_STRAP = TOP_STRAP
+GROUND_GAP = 1000
+FINGER = 1000
+FINGER_PITCH = 10000
 
 # Supply currents of the units and of the bias cell in uA, extracted at tt
 # (doc/dac_array.md, First bench). The VDD pin divides the top strap between
@@ -171,15 +181,21 @@ class DacArray(Cell):
         pin_x = tech.snap(trunks[0].center().x + share * (trunks[1].center().x - trunks[0].center().x))
         pin = kdb.Box(pin_x - TOP_STRAP // 2, top.bottom, pin_x + TOP_STRAP // 2, top.top)
 
-        # ground ring around everything, the ground rails tied to it
+        # ground ring around everything, the switch row's ground rail tied to it
         interior = drawing.bbox().enlarged(MARGIN, MARGIN)
-        outer = ring(drawing, interior, "p", RING_CONTACT_PITCH)
+        ring(drawing, interior, "p", RING_CONTACT_PITCH)
         drawing.box("met1", interior.left - 10, rail.bottom, interior.right + 10, rail.top)
+
+        # the bias cell's ground strap out to the pin, which the ring meets at its right side
         vss = bias["VSS"]
-        drawing.box("met1", vss.right - 10, vss.bottom, interior.right + 10, vss.top)
+        strap_top = vss.bottom - GROUND_GAP
+        drawing.box("met1", vss.left, strap_top - GROUND_STRAP, interior.right + 10, strap_top)
+        for x in range(vss.left, vss.right - FINGER + 1, FINGER_PITCH):
+            drawing.box("met1", x, strap_top - 10, x + FINGER, vss.bottom + 10)
+        drawing.box("met1", vss.right - FINGER, strap_top - 10, vss.right, vss.bottom + 10)
+        ground = kdb.Box(interior.right - GROUND_STRAP, strap_top - GROUND_STRAP, interior.right, strap_top)
 
         # ports
-        ground = kdb.Box(outer.left, outer.top - TAP, outer.right, outer.top)
         drawing.label("met5", "VDD", pin)
         drawing.label("met1", "VSS", ground)
         for port in ("IREF", "PD"):
