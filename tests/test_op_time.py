@@ -10,8 +10,8 @@ SPEC = importlib.util.spec_from_file_location("op_time", Path(__file__).parents[
 op_time = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(op_time)
 
-# Written by benches/op_time.py on the schematic of dac_array at tt, six points.
-LOG = (CASES / "schematic_tt.log").read_text()
+# The log that benches/op_time.py wrote on the schematic of dac_array at tt, six points.
+LOG = (CASES / "schematic_tt.txt").read_text()
 
 
 def test_deck_times_the_read_and_every_op():
