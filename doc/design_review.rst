@@ -259,8 +259,9 @@ Third round: the benches of the binding rows
      - Not built yet. The weights bench and its ``s1_dev`` row are not
        written: ``dac:spec:ratio_12*``. The array's first bench
        (``benches/array_currents.sp``) prints every element current of the
-       schematic and gates nothing. On the extracted array its operating
-       point does not converge yet (R7, ``doc/dac_array.md``).
+       schematic and gates nothing. On the extracted array a point takes
+       4 to 5 s after the read, and about 50 s at ff_cold (R14,
+       ``doc/dac_array.md``).
    * - R5
      - A transient bench that takes its final value from its own trace
        hides a slow tail or a start-up boost.
@@ -325,7 +326,7 @@ Fourth round: the drawn array
        point took about 3 minutes after the netlist is read, not 5 s, and
        about 7 minutes on the round-robin placement of R8
        (``doc/dac_array.md``, Supply and First bench; ``README.md``), and
-       no pending row holds the target.
+       no pending row holds the target. R14 takes this up.
    * - R8
      - Stage 1 is dealt to its elements in wedges, so second-order
        gradients become element error of 0.33 to 0.41 % per millivolt.
@@ -360,8 +361,56 @@ Fourth round: the drawn array
        the inverse ratio of their currents. ``benches/wiring_drops.py``
        reads the extracted array with every element on OUTP at 1.3 V. At
        ss 85 C the master sits 0.021 mV above the array, about 0.02 % of
-       gain, a stage-1 bus drops at most 4.96 mV, a stage-1 switch output
-       stands 3.39 mV above the pin, and the least stage-1 stack is
-       0.446 V against the 0.434 V it needs (``doc/dac_array.md``, Wiring
-       drops). The compliance row ``dac:spec:fs_change*`` is still
-       pending.
+       gain, a stage-1 bus drops at most 5.01 mV, a stage-1 switch output
+       stands 3.43 mV above the pin, and the least stage-1 stack is
+       0.451 V against the 0.434 V it needs (``doc/dac_array.md``, Wiring
+       drops, on the drawing with the bias ground strap of R10). The
+       compliance row ``dac:spec:fs_change*`` is still pending.
+
+Fifth round: the redrawn array
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - The bias cell's ground reaches the VSS pin only round the outer
+       p-tap ring, whose met1 is 0.29 um wide, and its mirror sits about
+       81 mV above the pin.
+     - medium
+     - The bias cell's ground on its own strap, as wide as the VDD strap,
+       to a VSS pin beside the bias cell, and the ring a guard that carries
+       no current.
+     - Partly answered. The bias cell's ground leaves on a 20 um met1
+       strap under the mirror rail to the VSS pin at the block's right
+       edge, and the ring meets the strap only at the pin; drc and lvs
+       pass, and ``tests/test_dac_array.py`` holds the pin's place. The
+       full scale at tt rose from 648.48 uA to 654.91 uA
+       (``doc/dac_array.md``, Supply and First bench). The wiring-drop
+       bench does not print the mirror's ground above the pin yet, and
+       0.53 % of the shortfall against the schematic is not traced.
+   * - R14
+     - KLU cannot start on the extracted array, and the start that ngspice
+       offers costs minutes.
+     - high
+     - A start that costs seconds, Newton options measured with KLU, a
+       smaller and better conditioned extraction where the drawing decides
+       it, and the bench's reltol chosen against a second solution.
+     - Partly answered. The benches use KLU at reltol 1e-4, which met
+       Sparse 1.3 at reltol 1e-5 to the seventh digit at tt, from 35
+       guesses on plain sources: a first point takes 4.1 to 5.0 s after
+       the read at tt, ss_cold, ss_hot, ff_hot and in a tt Monte Carlo
+       sample, and about 50 s at ff_cold with and without mismatch, where
+       Newton gives way to gmin stepping. Each further op in a run costs
+       about 11 s more, outside the solver, and a sample of six points
+       about 100 s. The target is missed. Three recorded attempts, fewer or
+       other guesses, continuation and homotopy, are tabled with their
+       figures in ``doc/dac_array.md`` (Operating point), and the times in
+       ``README.md``, made by ``benches/op_time.py``.
+

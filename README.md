@@ -20,6 +20,7 @@ netlist beside its GDS from the same description.
 | `python3 benches/supply_network.py NETLIST` | counts the resistors, nodes, largest node degree and value range of VDD and VSS in an extracted netlist |
 | `python3 -m clinch.gradients` | prints the placement's sensitivity to linear and second-order threshold gradients, as tabled in `doc/dac_array.md` |
 | `signoff sim signoff/dac.toml wiring_drops --corner ss_hot` | prints the supply, bus and strap drops of the extracted array with every element on OUTP at 1.3 V |
+| `signoff sim signoff/dac.toml op_time --corner tt` | prints the read time, and the analysis time and Newton iterations of each of six operating points of the extracted array in one run |
 
 On a fresh machine `.ci/run` installs what the tests need (Python packages
 with pip, and make from Debian where it is missing) and then calls
@@ -100,59 +101,48 @@ round-robin placement, with other runs on the machine.
 
 ## Run time of the array's bench
 
-The first bench of the array, `benches/array_currents.sp`, reads two
-elements in each of 16 operating points, one run a point. On the
-schematic it was run at tt with `signoff sim signoff/dac.toml
-array_currents --corner tt --schematic --at point=...`. On the extracted
-array every run used ngspice on one thread, with the bench deck, the
-header that `signoff sim signoff/dac.toml array_currents --corner
-tt,ss_cold,ss_hot,ff_cold,ff_hot --at point=0` wrote for each corner, and
-the netlist of `signoff extract signoff/dac.toml dac_array`, five or six
-runs at a time. The Monte Carlo sample's header is the one that `signoff
-sim ... --samples 2` writes for sample 1, with the kit's mismatch switched
-on and seed 1. The reading time is ngspice's own report, which grows when
-other runs share the machine.
+The array's benches run ngspice on the extracted netlist of `dac_array`
+with KLU at reltol 1e-4, from 35 first guesses, on one thread
+(`doc/dac_array.md`, Operating point). The figures below were printed by
+`benches/op_time.py`, which runs the first six points of
+`benches/array_currents.sp` in one ngspice run with ngspice's own timers.
+It was run as the sign-off runs a command bench, with the header that
+`signoff sim` writes for each corner and the netlist of `signoff extract
+signoff/dac.toml dac_array` of this commit, two runs at a time. `signoff
+sim signoff/dac.toml op_time --corner tt`, which extracts the array again,
+runs the same script. The Monte Carlo samples use the header that `signoff
+sim ... --samples 2` writes for sample 1, with the kit's mismatch on and
+seed 1.
 
-| Netlist | Devices, resistors, capacitors | Reading | One point after reading |
+| Corner | Read | First point | Its iterations | Each later point | Six points, one run |
+|---|---|---|---|---|---|
+| tt | 13.3 s | 4.58 s | 30 | 15.9 to 17.7 s | 102 s |
+| ss_cold | 13.4 s | 4.12 s | 30 | 15.2 to 15.6 s | 96 s |
+| ss_hot | 14.7 s | 4.46 s | 29 | 14.7 to 17.2 s | 98 s |
+| ff_hot | 12.8 s | 5.00 s | 29 | 15.5 to 16.6 s | 100 s |
+| ff_cold | 13.0 s | 52.6 s | 473, gmin stepping | 58.4 to 68.7 s | 380 s |
+| tt, Monte Carlo sample 1 | 15.3 s | 4.69 s | 30 | 14.4 to 15.7 s | 96 s |
+| ff_cold, Monte Carlo sample 1 | 13.0 s | 48.8 s | 462, gmin stepping | 59.6 to 72.1 s | 381 s |
+
+Design review R14 asks for 3 s a point after the read at every corner and
+in a Monte Carlo sample, and 35 s for a sample of six points with its read.
+Both are missed. Each op after the first in a run costs about 11 s more,
+outside the solver, so six runs of one point cost about what one run of
+six does.
+
+The first point at tt on the drawings so far:
+
+| Netlist | Devices, resistors, capacitors | Solver | First point at tt after the read |
 |---|---|---|---|
-| schematic | 3,428, 0, 0 | 9.5 s, 2.8 GB | 2.4 s, 29 Newton iterations |
-| extracted at 12e39b6, KLU | 3,428, 179,446, 38,937 | 40 s, 3.0 GB | not converged after 45 min |
-| extracted, tree at 1b20c1a, KLU | 3,428, 46,454, 32,165 | 23 to 47 s, 3 GB | Newton fails after 41 s, gmin stepping not done after 8 min |
-| extracted, tree at 1b20c1a, Sparse 1.3 | 3,428, 46,454, 32,165 | 23 to 47 s, 3 GB | 163 to 193 s, 29 Newton iterations |
-| extracted, round-robin placement, KLU | 3,428, 46,569, 34,314 | about 40 s, 3 GB | singular matrix at a node of the keep-alive resistor, gmin stepping not done after 18 min |
-| extracted, round-robin placement, Sparse 1.3 | 3,428, 46,569, 34,314 | about 40 s, 3 GB | 442 s, 29 Newton iterations |
+| schematic | 3,428, 0, 0 | KLU | 1.4 s, 29 iterations |
+| extracted at 12e39b6 | 3,428, 179,446, 38,937 | KLU | not converged after 45 min |
+| extracted, tree at 1b20c1a | 3,428, 46,454, 32,165 | Sparse 1.3 | 163 to 193 s, 29 iterations |
+| extracted, round-robin placement at 5741b41 | 3,428, 46,569, 34,314 | Sparse 1.3 | 442 s, 29 iterations |
+| the same, from plain sources | 3,428, 46,569, 34,314 | KLU, reltol 1e-4 | 4.9 s, 31 iterations |
+| extracted, bias ground strap | 3,428, 47,146, 34,189 | KLU, reltol 1e-4 | 4.6 s, 30 iterations |
 
-The round-robin placement doubled the time of a point. Run side by side
-with `rusage all`, the netlist of 1b20c1a took 193 s after reading, 118 s
-of it in Sparse's first ordering and 53 s factoring, and that of the
-round-robin placement 442 s, 196 s ordering and 223 s factoring. Without
-their capacitors the two took 36 s and 163 s. Each element's bus now
-reaches units in every column, which joins the rows' VDD, VBP and VBC
-pieces across the whole array. A minimum-degree ordering of the same
-matrix pattern (scipy's `splu`, MMD on A + A') fills 0.42 million entries
-for 1b20c1a and 0.68 million for the round-robin placement without
-capacitors, and 0.30 million for either with the bus resistors left out.
-Loosening Sparse's pivot rule to `pivrel=1e-5` made the point slower, 458 s.
-
-| Corner of the extracted array, point 0 | Tree at 1b20c1a | Round-robin placement | How it converged |
-|---|---|---|---|
-| tt | 2 min 51 s | 6 min 19 s | Newton |
-| ss_cold | 3 min 23 s | 10 min 16 s | Newton |
-| ss_hot | 2 min 49 s | 6 min 42 s | Newton |
-| ff_hot | 2 min 37 s | 6 min 29 s | Newton |
-| ff_cold | not converged after 18 min, when it was stopped | 71 min 46 s | Newton fails, then gmin stepping |
-| tt, Monte Carlo sample 1 | not run | 6 min 53 s | Newton |
-| ff_cold, Monte Carlo sample 1 | 17 min 38 s | not run | Newton fails, then gmin stepping |
-
-The 16 points at tt on the round-robin placement took 6 min 16 s to
-6 min 53 s each, six at a time. The targets of design review R7, 5 s for
-one point after reading and 40 s for a Monte Carlo sample of six points,
-are missed by a factor of about 80 (`doc/dac_array.md`, First bench). At
-ff_cold the bench's first guesses are too far from the operating point,
-and Newton gives way to gmin stepping. Its 72 minutes on the round-robin
-placement are past the bench's allowance of 30 minutes in
-`signoff/dac.toml`, so `signoff sim` would stop that run. With the earlier guess of 0.6 V,
-`signoff sim` itself took 19 min 42 s for ff_cold and 9 min 53 s for
-ss_cold on the netlist of 1b20c1a, both through gmin stepping, and
-29 min 16 s for the five corners three at a time, its extraction of 6 to
-7 minutes included.
+With Sparse 1.3 the 5741b41 netlist took 72 minutes at ff_cold, through
+gmin stepping, past the bench's allowance of 30 minutes in
+`signoff/dac.toml`. KLU takes under a minute for the same point.
+`benches/wiring_drops.py` now takes about 21 s a corner, its read
+included.

@@ -162,22 +162,42 @@ as a tree.
 The bias master is drawn the same way, inside an n-tap ring of its own
 that keeps the substrate between its wells off VSS (`doc/bias.md`).
 
+The bias cell's ground leaves on its own met1 strap, 20 um wide like the
+VDD strap, which runs under the mirror's 268 um rail from its left end to
+the block's right edge. Fingers 1 um wide every 10 um join the rail to the
+strap across a 1 um gap, which keeps the rail's neighbours clear of the
+spacing that met1 wider than 3 um needs. The VSS pin is the strap's last
+20 um, and the outer p-tap ring meets the strap only there, so that the
+ring carries no current of the bias cell. Before, the rail reached the
+ring's right side and the pin sat on the ring's top edge, and the bias
+cell's 429 uA flowed round the ring's 0.29 um of met1 (design review R10).
+With the strap, the full scale of the extracted array at tt rose from
+648.48 uA to 654.91 uA, both read with KLU at reltol 1e-4 (First bench
+below).
+
 The counts below were read by `python3 benches/supply_network.py
 build/extracted/dac_array.spice` from `signoff extract signoff/dac.toml
 dac_array`, at commit 12e39b6, at commit 1b20c1a, which first drew the
-tree, and on the round-robin placement of this commit. Magic's counts vary
-by a few tens of elements from run to run.
+tree, at commit 5741b41, the round-robin placement, and on the bias ground
+strap of this commit. Magic's counts vary by a few tens of elements from
+run to run.
 
 | Netlist | Resistors | Capacitors | VDD resistors, nodes, largest degree | VSS resistors, nodes, largest degree | Values on VDD (Ohm) |
 |---|---|---|---|---|---|
 | 12e39b6, rows fed at both ends | 179,423 | 39,256 | 132,698, 3,636, 692 | 14,673, 1,008, 108 | 0.066 to 9.2e14 |
 | 1b20c1a, tree, separate wells, shared middle diffusion | 46,454 | 32,165 | 15,740, 6,329, 25 | 16,206, 1,043, 113 | 0.018 to 2.5e9 |
-| tree, round-robin placement | 46,569 | 34,314 | 15,804, 6,328, 29 | 16,206, 1,043, 113 | 0.018 to 3.6e9 |
+| 5741b41, round-robin placement | 46,569 | 34,314 | 15,804, 6,328, 29 | 16,206, 1,043, 113 | 0.018 to 3.6e9 |
+| bias ground strap | 47,146 | 34,189 | 15,804, 6,328, 29 | 16,854, 1,034, 119 | 0.018 to 3.6e9 |
 
 VDD is now sparse. VSS is not, because the substrate is one resistive
 sheet in Magic's extraction that touches every p-tap of the switch row,
 the bias cell and the outer ring, and it folds into dense blocks among
-them. We found no drawing of the VSS taps that avoids it.
+them. We found no drawing of the VSS taps that avoids it. It costs the
+solver little: on a copy of the 5741b41 netlist with every VSS node joined
+into one, a minimum-degree ordering of the matrix pattern (scipy's `splu`
+on A + A') filled 0.86 million entries against 1.01 million, and KLU
+factored the 29 iterations of a point in 2.23 s against 2.47 s
+(Operating point below).
 
 The drops that these wires leave are measured in Wiring drops below.
 
@@ -196,29 +216,29 @@ the least voltage across a unit's stack.
 The figures below were made by running the script as the sign-off runs a
 command bench, with SIGNOFF_HEADER set to the header that `signoff sim`
 writes for the corner and SIGNOFF_NETLIST to the netlist of `signoff
-extract signoff/dac.toml dac_array`, on the drawing of this commit.
-`signoff sim signoff/dac.toml wiring_drops --corner ss_hot`, which
-extracts the array again, printed the same ss 85 C figures to every digit
-it prints, in 15 minutes. Drops are in mV.
+extract signoff/dac.toml dac_array`, on the drawing of this commit. Each
+run took about 21 s with KLU, reading included, where the same point took
+15 minutes with Sparse 1.3 on the drawing before the bias ground strap.
+Drops are in mV.
 
-| Figure | tt | ss 85 C |
-|---|---|---|
-| VDD below the pin, array units, mean | 0.417 | 0.416 |
-| VDD below the pin, array units, largest | 0.445 | 0.444 |
-| VDD below the pin, master units, mean | 0.397 | 0.395 |
-| Master below the array | -0.021 | -0.021 |
-| Stage-1 bus, cascode drain to switch, largest | 4.97 | 4.96 |
-| Stage-2 bus, cascode drain to switch, largest | 2.19 | 2.19 |
-| Stage-3 bus, cascode drain to switch, largest | 1.63 | 1.63 |
-| Stage-4 bus, cascode drain to switch, largest | 0.84 | 0.84 |
-| Stage-1 switch output above the OUTP pin, largest | 3.40 | 3.39 |
-| Stage-2 switch output above the OUTP pin, largest | 3.06 | 3.05 |
-| Stage-3 switch output above the OUTP pin, largest | 2.86 | 2.85 |
-| Stage-4 switch output above the OUTP pin, largest | 2.11 | 2.10 |
-| Stage-1 least stack (V) | 0.448 | 0.446 |
-| Stage-2 least stack (V) | 0.449 | 0.447 |
-| Stage-3 least stack (V) | 0.451 | 0.447 |
-| Stage-4 least stack (V) | 0.479 | 0.476 |
+| Figure | tt | ss 85 C | ss -40 C |
+|---|---|---|---|
+| VDD below the pin, array units, mean | 0.421 | 0.420 | 0.410 |
+| VDD below the pin, array units, largest | 0.450 | 0.449 | 0.438 |
+| VDD below the pin, master units, mean | 0.401 | 0.400 | 0.390 |
+| Master below the array | -0.021 | -0.021 | -0.020 |
+| Stage-1 bus, cascode drain to switch, largest | 5.02 | 5.01 | 4.89 |
+| Stage-2 bus, cascode drain to switch, largest | 2.22 | 2.21 | 2.16 |
+| Stage-3 bus, cascode drain to switch, largest | 1.65 | 1.65 | 1.61 |
+| Stage-4 bus, cascode drain to switch, largest | 0.85 | 0.85 | 0.82 |
+| Stage-1 switch output above the OUTP pin, largest | 3.43 | 3.43 | 3.34 |
+| Stage-2 switch output above the OUTP pin, largest | 3.09 | 3.08 | 3.00 |
+| Stage-3 switch output above the OUTP pin, largest | 2.88 | 2.88 | 2.81 |
+| Stage-4 switch output above the OUTP pin, largest | 2.13 | 2.12 | 2.07 |
+| Stage-1 least stack (V) | 0.454 | 0.451 | 0.440 |
+| Stage-2 least stack (V) | 0.455 | 0.452 | 0.441 |
+| Stage-3 least stack (V) | 0.456 | 0.451 | 0.440 |
+| Stage-4 least stack (V) | 0.481 | 0.479 | 0.475 |
 
 The master sits 0.021 mV above the array, which runs the array about
 0.02 % below the master's current at gm/Id 9.2 /V. With the pin where the
@@ -229,9 +249,11 @@ the drawing, not a run, but the full scale of the first bench fell by
 0.20 % when the pin moved (First bench below), close to the 0.22 % that
 0.24 mV would cost.
 
-At ss 85 C the least stack of a stage-1 unit is 0.446 V, against the
+At ss 85 C the least stack of a stage-1 unit is 0.451 V, against the
 0.434 V that the unit's stack needs there (`doc/unit_sizing.md`), so the
-wiring leaves 12 mV of room. Of the 3.4 mV by which a stage-1 switch
+wiring leaves 17 mV of room. The stacks stand 3 to 6 mV higher than on
+the drawing before the bias ground strap, which was run with Sparse 1.3 at
+reltol 1e-3. We have not traced the difference. Of the 3.4 mV by which a stage-1 switch
 output stands above the pin, about 2 mV at 64 uA lie between the switch's
 diffusion and the strap, in its drain contacts, its single vias and its
 met2 rise, and the strap adds 0.4 to 1.4 mV from the stage-1 end onward.
@@ -246,8 +268,8 @@ strap node to the stage-4 outputs, which carry 1 uA each.
 
 `dac_array` is listed in `signoff/dac.toml` with `parasitics = "rc"` and
 passes lock, drc, lvs and pex in `signoff run`. The extracted netlist that
-`signoff sim` hands ngspice holds 3,428 devices, 46,569 resistors and
-34,314 capacitors (Supply above).
+`signoff sim` hands ngspice holds 3,428 devices, 47,146 resistors and
+34,189 capacitors (Supply above).
 
 The unit's tap and the rings were first drawn with a contact every
 0.34 um, then every 3 um, and the unit's tap now has one. Each contact is
@@ -255,35 +277,140 @@ a node of the extracted network, and with a contact every 0.34 um about
 250 resistors of VDD sat in each unit's tap. The taps carry no current, so
 these changes move no device.
 
+## Operating point
+
+Every binding row of the specification is measured on the extracted
+array, so the cost of one of its operating points sets the cost of the
+sign-off. This section records what that cost is made of and what was
+tried to cut it (design review R7 and R14). Unless it says otherwise,
+every run below used ngspice 45 on one thread with the sign-off's start-up
+lines (`ngbehavior=hsa`), the header that `signoff sim` writes for the
+corner, and the netlist that `signoff extract signoff/dac.toml dac_array`
+wrote for the drawing of this commit: 33,747 equations, 298,647 entries
+and 0.83 million entries of fill in KLU. Where a question concerned
+Newton's path rather than the matrix it was asked of the schematic first,
+whose iterations follow the extracted array's within one or two at tt.
+
+### The recipe
+
+The array's benches use KLU, the solver that the sign-off's header
+selects, at a reltol of 1e-4, with the 35 first guesses of
+`benches/array_currents.sp` (VBP, VBC, IREF and every element bus), and
+plain voltage sources on every bit. `array_currents` takes its 16 points
+in one run and changes the bits with `alter`, and `wiring_drops` takes its
+one point with the buses guessed above OUTP. `benches/op_time.py` runs
+the first six points of the `array_currents` deck with ngspice's own
+timers, and made the run-time table of the README, two runs at a time.
+
+At ff_cold, with and without mismatch, Newton fails from these guesses
+and ngspice's dynamic gmin stepping finds the point in about 470
+iterations. KLU does that in under a minute, where Sparse 1.3 took
+72 minutes on the drawing before. R14's target, 3 s a point after the
+read at every corner and 35 s for a Monte Carlo sample of six points with
+its read, is missed: a first point takes 4.1 to 5.0 s at four corners and
+in a tt sample and about 50 s at ff_cold, and a sample of six points takes
+about 100 s at tt and 380 s at ff_cold.
+
+### What a point costs
+
+A Newton iteration costs about 0.07 s to load the 3,428 devices and the
+35 nodesets and about 0.06 s to refactor, and a point takes 29 to 30 of
+them.
+ngspice applies a nodeset in every iteration that holds it, passing over
+every column of the matrix to clear its row, which cost 1 to 6 ms a
+nodeset and iteration here, the more with more runs on the machine.
+Nodesets on all 16,677 nodes of a converged solution therefore took 174 to
+250 s to load, though Newton then needed only 7 to 34 iterations (R14).
+
+A second op in the same run costs 10 to 13 s more than the first, outside
+the load, ordering, factoring and solving that ngspice reports. It grows
+with the netlist: 1.0 s on the schematic, 1.4 s on a copy of the extracted
+devices without parasitics, and 11.5 s on the extracted array. ngspice
+sets each analysis up again and takes the devices' internal nodes out of
+its node list one by one, which fits a cost that grows with the internal
+nodes times all nodes, but the binary carries no symbols and we did not
+trace it. Six points in one run therefore cost about what six runs of one
+point cost, each with its own read.
+
+### Start and solver
+
+The first bench ran with Sparse 1.3 until this drawing, because KLU had
+fallen into gmin stepping from the same guesses at tt. On this drawing KLU
+converges from them in 29 to 30 iterations at every corner but ff_cold.
+The old deck chose the steered elements with behavioural sources driven by
+a point parameter. On the 5741b41 netlist that deck with KLU fell into
+gmin stepping at tt, while a deck with plain sources converged in 29
+iterations. Newton's path on this circuit turns on small changes of the
+deck, which the attempts below show again and again, so the benches use
+plain sources.
+
+KLU and Sparse agree once reltol is tight. At tt, point 0, on the 5741b41
+netlist:
+
+| Solver, reltol | Iterations | Analysis | Full scale | s1_0 |
+|---|---|---|---|---|
+| Sparse 1.3, 1e-5 | 31 | 236 s | 648.4835 uA | 61.03362 uA |
+| KLU, 1e-4 | 31 | 4.9 s | 648.4835 uA | 61.03362 uA |
+| KLU, 1e-3 | 29 | 8.6 s | 648.5453 uA | 61.03944 uA |
+
+At 1e-3 the full scale and every current stand 95 ppm above the tight
+solution, and at 1e-4 they agree with it to the seventh digit, for two
+more iterations. The benches use 1e-4.
+
+### Attempts
+
+Three lines of attack were followed. Each was run on the 5741b41 netlist
+or on this drawing's, and on the schematic where the table says so.
+
+| Attempt | What was run | Result |
+|---|---|---|
+| 1. Fewer or other guesses | VBP, VBC and IREF alone, KLU, five corners and sample 1 at ff_cold | 32 and 28 iterations, 4.3 s, at ss_hot and ff_hot; gmin stepping at tt, ss_cold, ff_cold and in the sample, 27 to 57 s |
+| | the 35 guesses and the 32 output gates at their logic levels | 28 iterations at tt; gmin stepping at ff_cold and in the sample, as before |
+| | schematic, ff_cold, VBP, VBC and IREF with exact values of groups of nets | every net: 7 iterations; every driver net: 30; the output gates alone, or the lift nodes alone: 30 to 32; both together, the stacks or the inverters: gmin stepping. The output gates at their logic levels failed at ff_hot, and every single group failed in the sample |
+| | plain Newton with 400 iterations allowed, ff_cold and the sample, 5741b41 | gmin stepping after the 400 |
+| 2. Continuation | a DC sweep of OUTP, schematic | every point a cold op of 29 iterations: under the HSPICE compatibility that the sign-off sets, ngspice runs a full op at every point of a sweep (a diode takes 8 iterations a point against 2 without it) |
+| | the same sweep with `ngbehavior=spe`, which read the kit to the same full scale, schematic | about 10 iterations a point for steps of 1 to 10 mV of VDD, OUTP or REF, 66 with a test-selected element, and 90 for a step of the bits |
+| | bits switched by voltage-controlled switches inside one DC sweep | schematic: six points in 282 iterations, 7.2 s; extracted array: gmin stepping at tt and in a tt sample |
+| | the buses and the drivers' nets held near their guesses by behavioural clamps and released by a DC sweep, schematic | converged while held, then gmin stepping on release at tt, ff_cold and in the sample; 66 iterations at ss_cold |
+| | `.ic` on every node and a transient with `uic`, schematic | BSIM4's internal body nodes take no initial condition, start at 0 V, and the full scale read 14 mA after 1 ns |
+| 3. Homotopy | gmin stepping at once (`noopiter`), ff_cold and the sample, 5741b41 | 446 and 447 iterations, 42 s each; on this drawing gmin stepping after a failed Newton took 473 and 462 iterations and about 50 s |
+| | gmin factors of 10, 100 and 1000 at tt, ff_cold and in the sample, and source stepping at ff_cold, schematic | 71 to 457 and 227 to 328 iterations |
+
+The best reached is the recipe above: 4.1 to 5.0 s after the read at tt,
+ss_cold, ss_hot and ff_hot and in a tt sample, about 50 s at ff_cold with
+and without mismatch, and about 100 s for a sample of six points.
+
+Two findings point at the drawing rather than the solver. With a 1 GOhm
+shunt on each driver's lift and stack nodes, which float between two off
+transistors, the schematic's cold op took 20 iterations instead of 29,
+and with shunts on the units' middle nodes as well, 12. The shunts change
+the circuit and are no recipe, and they did not save ff_cold. The VSS
+sheet, the other candidate of R14, carries about 14 % of the fill (Supply
+above). No drawing was found that takes a point below 3 s.
+
 ## First bench
 
 `benches/array_currents.sp` reads every element current before the
-matching benches are written. Its parameter `point`, 0 to 15, steers
-element 2 point to TBUS and element 2 point + 1 to OUTN, with every other
-element on OUTP and all outputs and REF held at 0.9 V, so that one
-operating point reads two elements and 16 runs read all 32. The full scale
-is the sum of the three outputs. Each point is a run of its own, so that
-the points of the extracted array can run side by side.
+matching benches are written. In point p, 0 to 15, it steers element 2p
+to TBUS and element 2p + 1 to OUTN, with every other element on OUTP and
+all outputs and REF held at 0.9 V, so that one operating point reads two
+elements and the 16 points of one run read all 32. The full scale of
+point 0 is the sum of the three outputs.
 
 From ngspice's own start, Newton falls into a cycle of three in the unit
 sources and the element buses, with the sources' middle nodes near 30 V,
 so that every operating point needs gmin stepping. At point 5 of the
-schematic that took 303 Newton iterations. A DC sweep gave no relief,
-since each of its points started afresh. With a first guess of every bus
+schematic that took 303 Newton iterations. With a first guess of every bus
 near its operating value the same point converges in 29 iterations, and
-its currents agree with the stepped solution to 6 ppm. Newton stops once
-every node moves less than ngspice's reltol of its voltage, so runs from
-different guesses can differ more. On the extracted array at tt, guesses
-of VBP at 0.6 V and at 0.55 V gave stage-1 currents 77 ppm apart, alike
-for every element of a run, so that ratios and currents referred to the
-full scale keep them out. VBP lies between 0.48 V at ss_cold and 0.65 V at
-ff_hot, and the bench now guesses 0.55 V, with which every corner but
-ff_cold converges without gmin stepping (README).
+its currents agree with the stepped solution to 6 ppm. VBP lies between
+0.48 V at ss_cold and 0.65 V at ff_hot, and the bench guesses 0.55 V. The
+solver, the reltol and the cost of a point are the subject of Operating
+point above.
 
 The schematic's figures at tt come from `signoff sim signoff/dac.toml
-array_currents --corner tt --schematic --at point=0,1,...,15`. Elements
-of one stage read the same current to every printed digit, since the
-schematic carries no wiring and no mismatch.
+array_currents --corner tt --schematic`. Elements of one stage read the
+same current to every printed digit, since the schematic carries no wiring
+and no mismatch.
 
 | Figure | Schematic at tt |
 |---|---|
@@ -296,67 +423,43 @@ schematic carries no wiring and no mismatch.
 | Mean unit current (full scale over 680) | 0.96825 uA |
 
 A stage-1 element is 64 times the reference unit less 0.01 %, which we
-have not traced to its cause, and the ratios come to 4.0000,
-3.9999 and 3.9997 from stage 1 down. The mean unit current of 0.968 uA
-follows from the master's own current at tt, 387.4 uA instead of 400 uA
+have not traced to its cause, and the ratios come to 4.0000, 3.9999 and
+3.9997 from stage 1 down. The mean unit current of 0.968 uA follows from
+the master's own current at tt, 387.4 uA instead of 400 uA
 (`doc/bias.md`).
 
-The extracted array was first run with KLU, the sign-off's solver. From
-the same first guesses Newton wandered until the keep-alive resistor's
-model, whose resistance falls as the voltage across a segment grows, made
-the matrix singular, and gmin stepping followed. It was still stepping
-after eight minutes, when it was stopped. Sparse 1.3 converges from the
-same guesses in 29 iterations, as on the schematic, so the bench selects
-it with `.option sparse`. An operating point then takes about 3 minutes
-after a read of 20 to 45 s. With the point parameter at 99, which puts
-every element on OUTP, the analysis took 163 s, of which 93 s went to Sparse's first ordering of the
-matrix and 49 s to its factoring. The capacitors are no part of a DC
-solution but stay in the matrix. On the netlist of the tree before the
-middle node lost its metal, the same point took 450 s with its capacitors,
-370 s of it ordering, and 34 s on a copy without them, 8 s of it
-ordering. The coupling capacitors of the units' middle nodes to VBP, VBC
-and VDD, which the sign-off spreads over four nodes of each net, make the
-ordering slow. Without its middle-node metal each unit still couples a
-few attofarads, and each of the four VBP nodes still meets about 1,330
-nets. These times were taken on the wedge placement of commit 1b20c1a.
-On the round-robin placement (Placement above) a point takes about
-7 minutes after reading, 196 s of it ordering and 223 s factoring, and
-163 s without the capacitors. Every element's bus now reaches every
-column, which ties the rows' supply and bias pieces together across the
-array and adds fill to the factors. The times are in the README.
-
-The extracted figures at tt below come from the 16 points run with ngspice
-on one thread each, six at a time, from the bench deck, the header that
-`signoff sim` writes at tt and the netlist of `signoff extract
-signoff/dac.toml dac_array` on the drawing of this commit. Currents are in
-uA.
+The extracted figures at tt below come from one run of the bench deck
+with ngspice on one thread, the header that `signoff sim` writes at tt and
+the netlist of `signoff extract signoff/dac.toml dac_array` on the drawing
+of this commit. Currents are in uA.
 
 | Element | Stage 1 | Stage 2 | Stage 3 | Stage 4 |
 |---|---|---|---|---|
-| 0 | 61.0394 | 15.2600 | 3.81510 | 0.953751 |
-| 1 | 61.0395 | 15.2600 | 3.81511 | 0.954027 |
-| 2 | 61.0392 | 15.2600 | 3.81507 | 0.954227 |
-| 3 | 61.0394 | 15.2598 | 3.81505 | 0.954040 |
-| 4 | 61.0394 | 15.2598 | 3.81505 | 0.953763 |
-| 5 | 61.0394 | 15.2600 | 3.81507 | 0.953632 |
-| 6 | 61.0393 | 15.2601 | 3.81511 | 0.953666 |
-| 7 | 61.0395 | 15.2601 | 3.81510 | 0.953619 |
+| 0 | 61.6389 | 15.4099 | 3.85254 | 0.963103 |
+| 1 | 61.6389 | 15.4098 | 3.85255 | 0.963384 |
+| 2 | 61.6386 | 15.4098 | 3.85251 | 0.963587 |
+| 3 | 61.6388 | 15.4097 | 3.85249 | 0.963397 |
+| 4 | 61.6388 | 15.4096 | 3.85249 | 0.963116 |
+| 5 | 61.6389 | 15.4098 | 3.85251 | 0.962983 |
+| 6 | 61.6388 | 15.4099 | 3.85255 | 0.963017 |
+| 7 | 61.6389 | 15.4100 | 3.85254 | 0.962970 |
 | Schematic, every element | 61.968 | 15.492 | 3.8731 | 0.96835 |
 
-Every element of the extracted array carries 1.50 % less than on the
-schematic, the full scale is 648.55 uA against 658.41 uA, and the
-reference unit 0.95386 uA. The bias cell's own extracted netlist, fed
-4 uA alone, draws 420.8 uA from VDD against 425.8 uA on the schematic,
-1.2 % less, which points at the bias cell. We have not traced it further.
-Within stages 1 to 3 the elements agree to 0.002 %, and the ratios of the
-stage means come to 3.99997, 3.99990 and 3.99971 from stage 1 down. The
+Every element of the extracted array carries 0.53 % less than on the
+schematic, and the full scale is 654.91 uA against 658.41 uA. Before the
+bias ground strap (Supply above) the bench read 648.55 uA with Sparse 1.3
+at reltol 1e-3 and 648.48 uA with KLU at 1e-4, 1.5 % short, and the bias cell's own extracted netlist, fed 4 uA alone, drew
+1.2 % less from VDD than its schematic, which pointed at the bias cell.
+The strap took 1.0 % of the shortfall away. The rest is not traced yet.
+Within stages 1 to 3 the elements agree to 0.003 %, and the ratios of the
+stage means come to 3.99997, 3.99993 and 3.99974 from stage 1 down. The
 stage-4 elements spread by 0.064 %, since each is a single unit on the
 ring and sees the small drops of VDD and of the bias lines where it sits.
 
 The same 16 points on the wedge placement with the VDD pin at the array's
-trunk (commit 1b20c1a, guess of 0.6 V on VBP) gave a full scale of
-649.86 uA, stage-1 elements that spread by 0.02 % in a pattern symmetric
-about the middle element, and stage-4 elements within 0.007 %. The full
-scale fell by 0.20 % with the new pin, close to the 0.22 % that the
-master's estimated 0.24 mV would have cost at gm/Id 9.2 /V (Wiring drops
-above), and the stage-1 spread is gone with the wedges.
+trunk (commit 1b20c1a) gave a full scale of 649.86 uA, stage-1 elements
+that spread by 0.02 % in a pattern symmetric about the middle element, and
+stage-4 elements within 0.007 %. Moving the pin between the trunks
+lowered the full scale by 0.20 %, close to the 0.22 % that the master's
+estimated 0.24 mV would have cost at gm/Id 9.2 /V (Wiring drops above),
+and the stage-1 spread is gone with the wedges.
