@@ -108,11 +108,14 @@ with KLU at reltol 1e-4, from 35 first guesses, on one thread
 `benches/array_currents.sp` in one ngspice run with ngspice's own timers.
 It was run as the sign-off runs a command bench, with the header that
 `signoff sim` writes for each corner and the netlist of `signoff extract
-signoff/dac.toml dac_array` of this commit, two runs at a time. `signoff
-sim signoff/dac.toml op_time --corner tt`, which extracts the array again,
-runs the same script. The Monte Carlo samples use the header that `signoff
-sim ... --samples 2` writes for sample 1, with the kit's mismatch on and
-seed 1.
+signoff/dac.toml dac_array` of this commit, two runs at a time. The Monte
+Carlo samples use the header that `signoff sim ... --samples 2` writes for
+sample 1, with the kit's mismatch on and seed 1. `signoff sim
+signoff/dac.toml op_time --corner tt`, which extracted the array again
+(47,162 resistors and 34,261 capacitors against 47,146 and 34,189), ran the
+same script in 147 s: its first point took 6.9 s in 30 iterations, but its
+second fell into gmin stepping, 303 iterations in 54 s, where the table's
+run converged in 30.
 
 | Corner | Read | First point | Its iterations | Each later point | Six points, one run |
 |---|---|---|---|---|---|

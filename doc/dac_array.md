@@ -309,7 +309,10 @@ iterations. KLU does that in under a minute, where Sparse 1.3 took
 read at every corner and 35 s for a Monte Carlo sample of six points with
 its read, is missed: a first point takes 4.1 to 5.0 s at four corners and
 in a tt sample and about 50 s at ff_cold, and a sample of six points takes
-about 100 s at tt and 380 s at ff_cold.
+about 100 s at tt and 380 s at ff_cold. The recipe is not safe even at
+tt: on a second extraction of the same drawing, whose counts differ by a
+few tens of elements, the second point at tt fell into gmin stepping
+(README).
 
 ### What a point costs
 
