@@ -409,7 +409,8 @@ Fifth round: the redrawn array
        sample, and about 50 s at ff_cold with and without mismatch, where
        Newton gives way to gmin stepping. Each further op in a run costs
        about 11 s more, outside the solver, and a sample of six points
-       about 100 s. The target is missed. Three recorded attempts, fewer or
+       about 100 s. On a second extraction of the same drawing one point
+       at tt fell into gmin stepping. The target is missed. Three recorded attempts, fewer or
        other guesses, continuation and homotopy, are tabled with their
        figures in ``doc/dac_array.md`` (Operating point), and the times in
        ``README.md``, made by ``benches/op_time.py``.
