@@ -45,6 +45,22 @@ def test_stage_4_element_against_a_hand_calculation(common):
     assert GM_ID == 9.2
 
 
+def test_stage_4_second_order_against_a_hand_calculation(common):
+    # The eight stage-4 units stand at (+/-10, 0), (0, +/-11) and (+/-7, +/-8)
+    # on the grid, whose half-widths are 12 columns and 14 rows. Under x
+    # squared they read (10/12)^2 = 0.6944 twice, (7/12)^2 = 0.3403 four
+    # times and 0 twice, a mean of 0.34375, so s4_0 stands 0.3507 above it:
+    # 9.2 /V x 1 mV x 0.3507 = 0.3226 %. With the axes swapped the same
+    # units give -0.292 %. Under the xy saddle s4_1 at (7, 8) reads
+    # 7/12 x 8/14 = 1/3 over a mean of 0, 0.3067 %, and -0.3067 % with the
+    # saddle's sign turned.
+    assert [common.positions(f"s4_{index}")[0] for index in range(8)] == [
+        (10, 0), (7, 8), (0, 11), (-7, 8), (-10, 0), (-7, -8), (0, -11), (7, -8)]
+    mean = (2 * (10 / 12) ** 2 + 4 * (7 / 12) ** 2) / 8
+    assert sensitivity(common, "x squared")["s4 element"] == pytest.approx(0.92 * ((10 / 12) ** 2 - mean), abs=1e-9)
+    assert sensitivity(common, "xy saddle")["s4 element"] == pytest.approx(0.92 * (7 / 12) * (8 / 14), abs=1e-9)
+
+
 def test_row_ordered_copy_does_not_cancel(ordered):
     assert abs(sensitivity(ordered, "linear y")["ratio_12"]) > 0.5
 

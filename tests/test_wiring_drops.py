@@ -74,6 +74,9 @@ def test_figures_of_the_small_case(netlist, voltages):
     assert found["strap_drop_s4_mv"] == pytest.approx(1)
     assert found["stack_s1_v"] == pytest.approx(1.7999 - 1.306)
     assert found["stack_s2_v"] == pytest.approx(1.7999 - 1.305)
+    # Every middle node sits at 1.47 V but s2_3's at 1.40 V.
+    assert found["cascode_s1_v"] == pytest.approx(1.47 - 1.306)
+    assert found["cascode_s2_v"] == pytest.approx(1.40 - 1.305)
 
 
 @pytest.mark.parametrize("element", ["1_0", "1_7"])
@@ -135,3 +138,80 @@ def test_deck_holds_every_pin(netlist):
     assert "Vd4_7 d4_7 0 1.8" in text and "Vt1_0 t1_0 0 0" in text
     assert f"Voutp outp 0 {drops.OUTP}" in text
     assert "write out.raw" in text
+
+
+def test_netlist_reads_the_nfets(netlist):
+    assert [device[2] for device in netlist[2]] == ["vss__m1", "vss__m2", "vss__l"]
+
+
+def test_mirror_ground_of_the_small_case(netlist, voltages):
+    # The two mirror units sit 0.4 and 0.6 mV above the pin; the logic nfet
+    # at 2 mV is no unit of the mirror.
+    found = drops.ground(netlist[2], netlist[3], voltages)
+    assert found["mirror_ground_mv"] == pytest.approx(0.6)
+    assert found["mirror_ground_mean_mv"] == pytest.approx(0.5)
+    # Each source reaches the rail through its contact; the rail stands at
+    # 0.1 mV under the first unit and 0.2 mV under the second.
+    assert found["mirror_rail_mv"] == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_mirror_ground_largest_in_either_order(netlist, voltages, order):
+    assert drops.ground(netlist[2][::order], netlist[3], voltages)["mirror_ground_mv"] == pytest.approx(0.6)
+
+
+def test_mirror_ground_against_the_pin(netlist, voltages):
+    voltages = dict(voltages, vss=0.0001)
+    assert drops.ground(netlist[2], netlist[3], voltages)["mirror_ground_mv"] == pytest.approx(0.5)
+
+
+def test_mirror_ground_fails_without_mirror_or_pin(netlist, voltages):
+    with pytest.raises(ValueError, match="no source of the bias mirror"):
+        drops.ground(netlist[2][2:], netlist[3], voltages)
+    del voltages["vss"]
+    with pytest.raises(ValueError, match="node vss"):
+        drops.ground(netlist[2], netlist[3], voltages)
+
+
+def test_schematic_gives_each_element_its_cascodes():
+    cascodes = drops.schematic_cascodes(drops.VIEW.read_text())
+    assert [len(cascodes[f"s{stage}_0"]) for stage in (1, 2, 3, 4)] == [64, 16, 4, 1]
+    assert all(name.startswith("@m.xdut.xunits.xunit_c") and name.endswith(".xcascode.msky130_fd_pr__pfet_01v8[vdsat]")
+               for names in cascodes.values() for name in names)
+
+
+def test_schematic_short_of_an_element_fails():
+    text = drops.VIEW.read_text()
+    line = next(line for line in text.splitlines() if line.endswith(" s4_7 unit_source"))
+    with pytest.raises(ValueError, match="every element"):
+        drops.schematic_cascodes(text.replace(line, ""))
+
+
+def small_cascodes():
+    return {f"s{stage}_{index}": [f"c{stage}_{index}"] for stage in (1, 2, 3, 4) for index in range(8)}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_margin_takes_the_largest_vdsat_in_either_order(order):
+    cascodes = small_cascodes()
+    saturation = {name: 0.08 for names in cascodes.values() for name in names}
+    saturation["c1_0" if order == 1 else "c1_7"] = 0.09
+    result = {f"cascode_s{stage}_v": 0.15 for stage in (1, 2, 3, 4)}
+    found = drops.margins(cascodes, saturation, result)
+    assert found["vdsat_s1_v"] == pytest.approx(0.09)
+    assert found["cascode_margin_s1_mv"] == pytest.approx(60)
+    assert found["cascode_margin_s2_mv"] == pytest.approx(70)
+
+
+def test_margin_reads_a_negative_vdsat_by_size():
+    cascodes = small_cascodes()
+    saturation = {name: -0.08 for names in cascodes.values() for name in names}
+    result = {f"cascode_s{stage}_v": 0.13 for stage in (1, 2, 3, 4)}
+    assert drops.margins(cascodes, saturation, result)["cascode_margin_s4_mv"] == pytest.approx(50)
+
+
+def test_margin_without_a_vdsat_fails():
+    cascodes = small_cascodes()
+    saturation = {name: 0.08 for names in cascodes.values() for name in names if name != "c3_2"}
+    with pytest.raises(ValueError, match="c3_2"):
+        drops.margins(cascodes, saturation, {f"cascode_s{stage}_v": 0.15 for stage in (1, 2, 3, 4)})

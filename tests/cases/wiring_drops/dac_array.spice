@@ -1,5 +1,6 @@
 * A small stand-in for the extracted dac_array, written for the tests: one unit an element,
-* one master unit, one dummy, and each element's OUTP switch.
+* one master unit, one dummy, each element's OUTP switch, two units of the bias
+* mirror and one logic nfet.
 .subckt dac_array VDD VSS IREF PD OUTP OUTN TBUS REF D1_0 D1_1 D1_2 D1_3 D1_4 D1_5 D1_6 D1_7 D2_0 D2_1 D2_2 D2_3 D2_4 D2_5 D2_6 D2_7 D3_0 D3_1 D3_2 D3_3 D3_4 D3_5 D3_6 D3_7 D4_0 D4_1 D4_2 D4_3 D4_4 D4_5 D4_6 D4_7
 + T1_0 T1_1 T1_2 T1_3 T1_4 T1_5 T1_6 T1_7 T2_0 T2_1 T2_2 T2_3 T2_4 T2_5 T2_6 T2_7 T3_0 T3_1 T3_2 T3_3 T3_4 T3_5 T3_6 T3_7 T4_0 T4_1 T4_2 T4_3 T4_4 T4_5 T4_6 T4_7
 X0 mid_1_0 vbp VDD__p1_0 VDD sky130_fd_pr__pfet_01v8 w=9 l=12
@@ -102,5 +103,12 @@ X96 mid_m vbp VDD__m VDD sky130_fd_pr__pfet_01v8 w=9 l=12
 X97 vbp__x vbc mid_m VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5
 X98 mid_d VDD VDD__d VDD sky130_fd_pr__pfet_01v8 w=9 l=12
 X99 VDD__e VDD mid_d VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5
+X100 IREF ng VSS__m1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2
+X101 VBP ng VSS__m2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2
+X102 pdb PD VSS__l VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 R0 VDD VDD__m 1
+R1 VSS__m1 VSS__r1 400
+R2 VSS__m2 VSS__r2 400
+R3 VSS__r1 VSS__r2 1
+R4 VSS__r2 VSS 1
 .ends

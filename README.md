@@ -22,15 +22,22 @@ netlist beside its GDS from the same description.
 | `signoff sim signoff/dac.toml wiring_drops --corner ss_hot` | prints the supply, bus and strap drops of the extracted array with every element on OUTP at 1.3 V |
 | `signoff sim signoff/dac.toml op_time --corner tt` | prints the read time, and the analysis time and Newton iterations of each of six operating points of the extracted array in one run |
 
-On a fresh machine `.ci/run` installs what the tests need (Python packages
-with pip, and make from Debian where it is missing) and then calls
-`make test`. It fails when the sign-off says FAIL.
+On a fresh machine `.ci/run` installs what the tests need and then calls
+`make test`. It installs make and Python's venv from Debian where they are
+missing, creates a virtual environment `.venv` in the clone, installs
+klayout, numpy, scipy and pytest into it with pip, and puts it first on
+PATH, since a Debian python3 refuses pip outside a virtual environment. It
+fails when the sign-off says FAIL. To work the same way by hand:
+
+    python3 -m venv .venv
+    .venv/bin/python -m pip install klayout numpy scipy pytest
+    PATH="$PWD/.venv/bin:$PATH" make test PYTHON=.venv/bin/python
 
 ## Tools
 
 The project needs the machine's `signoff` command, the sky130A process kit
 under `PDK_ROOT`, ngspice, Magic, Netgen and KLayout on `PATH`, and Python
-3.11 with klayout, numpy, scipy and pytest. `signoff` is the project's
+3.11 or later with klayout, numpy, scipy and pytest. `signoff` is the project's
 sign-off. Its last line is one of SIGNOFF PASS, OPEN, PARTIAL, FAIL or
 ERROR, and only SIGNOFF PASS is signed off. While `signoff/pending` holds a
 row, a run ends SIGNOFF OPEN at best.
