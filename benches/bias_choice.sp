@@ -9,7 +9,7 @@ Bias choice: the bias circuit lumped on the kit's models, with a master of nmast
 * diode to the mirror's gate. No row uses this bench, so signoff run skips
 * it, and doc/bias.md names each run of it with its command.
 
-.param nmaster=400 ccancel=1f mirror_w=0.5 mirror_l=2 vbc_w=4 pass_w=1
+.param nmaster=400 ccancel=1f mirror_w=0.5 mirror_l=2 vbc_w=4.5 pass_w=1
 .param t_pd=200n t_stop=4.2u
 .csparam t_pd = {t_pd}
 .csparam t_stop = {t_stop}

@@ -387,14 +387,60 @@ Fifth round: the redrawn array
      - The bias cell's ground on its own strap, as wide as the VDD strap,
        to a VSS pin beside the bias cell, and the ring a guard that carries
        no current.
-     - Partly answered. The bias cell's ground leaves on a 20 um met1
-       strap under the mirror rail to the VSS pin at the block's right
+     - Answered for the strap. The bias cell's ground leaves on a 20 um
+       met1 strap under the mirror rail to the VSS pin at the block's right
        edge, and the ring meets the strap only at the pin; drc and lvs
-       pass, and ``tests/test_dac_array.py`` holds the pin's place. The
-       full scale at tt rose from 648.48 uA to 654.91 uA
-       (``doc/dac_array.md``, Supply and First bench). The wiring-drop
-       bench does not print the mirror's ground above the pin yet, and
-       0.53 % of the shortfall against the schematic is not traced.
+       pass, and ``tests/test_dac_array.py`` holds the pin's place.
+       ``benches/wiring_drops.py`` prints the mirror's rail 0.37 to
+       0.39 mV above the pin at the five corners, against 0.40 mV from the
+       strap's resistance and the bias cell's 428 uA, and the mirror's
+       sources 2.0 mV above it: 1.6 mV of that lies in each unit's own
+       source contact, alike for the IREF diode and the feeds. The full
+       scale at tt rose from 648.48 uA to 654.91 uA (``doc/dac_array.md``,
+       Supply, Wiring drops and First bench). The remaining 0.53 % of
+       shortfall against the schematic is not traced part by part.
+   * - R11
+     - At OUTP = 1.3 V and ss 85 C the least stage-1 cascode sits about
+       29 mV above saturation, not 50 mV.
+     - medium
+     - The wiring-drop bench prints each cascode's margin over its vdsat,
+       and VBC is set for 50 mV at the worst corner or the ceiling of
+       ``bias_vbc_margin`` comes down.
+     - Answered. ``benches/wiring_drops.py`` prints each stage's least
+       cascode source-drain voltage on the extracted array less the largest
+       vdsat of its cascodes on the schematic at the same corner. With the
+       VBC diode at 4 um the least stage-1 margin was 36.1 mV at ss 85 C.
+       The diode is now 4.5 um, and every cascode keeps 54.5 mV or more at
+       OUTP = 1.3 V at the five corners (``doc/dac_array.md``, Wiring
+       drops), while ``bias_vbc_margin`` reads 89.9 to 118.0 mV, inside
+       its 80 to 150 mV (``doc/bias.md``). ``tests/test_wiring_drops.py``
+       holds the margin's reading. The compliance row
+       ``dac:spec:fs_change*`` is still pending.
+   * - R12
+     - The wake allowance rests on a table from an earlier drawing, and
+       the bias bench carries none of the array's VBC and VBP wiring.
+     - low
+     - The bias wake bench is run again on this drawing, and the wake row
+       is measured on the extracted array before the allowance is counted.
+     - Partly answered. ``bias_wake`` was run again at five corners on
+       the drawing with the 4.5 um VBC diode: the wake takes 1.27 to
+       1.41 us, the unit 0.959 uA at tt, and every bias row holds
+       (``doc/bias.md``, Wake-up). The array's VBC and VBP wiring, about
+       3 pF and 14 pF, would add about 115 ns by an estimate, not a run,
+       so that about 0.47 us of the 2 us would be left at ss 85 C. The
+       array's wake row is still pending (``dac:spec:wake*``).
+   * - R13
+     - The settling budget no longer follows from the drawing, and the
+       locked bands were fixed at 0.37 and 0.75 mV of the designed 680 uA.
+     - low for the margin, high for the bands
+     - The locked rows take each band from the full scale of the settled
+       operating points, and settling runs at ss_hot and ss_cold on the
+       extracted array.
+     - Partly answered. The lock now takes the settling and wake bands
+       from the settled operating points of the same corner and sample,
+       and ``signoff/pending`` says so for both rows. The settling and wake
+       benches of the extracted array are not written yet
+       (``dac:spec:settling*``, ``dac:spec:wake*``).
    * - R14
      - KLU cannot start on the extracted array, and the start that ngspice
        offers costs minutes.

@@ -27,8 +27,9 @@ MASTER_COLUMNS = 20
 MIRROR_UNIT = (500, 2000)
 MIRROR_RATIO = (1, MASTER_UNITS // 4, 10)
 
-# VBC diode, the cascode's own size at 40 uA.
-VBC_DIODE = (4000, 500)
+# VBC diode at 40 uA, 0.5 um wider than the cascode, which lifts VBC so that
+# every cascode keeps 50 mV above saturation at OUTP = 1.3 V (doc/bias.md).
+VBC_DIODE = (4500, 500)
 
 # Keep-alive replica of five unit sources in series, and its resistor.
 REPLICA_SOURCES = 5

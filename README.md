@@ -19,7 +19,7 @@ netlist beside its GDS from the same description.
 | `python3 benches/unit_sizing.py` | reruns the unit sizing study and writes `doc/unit_sizing.md` |
 | `python3 benches/supply_network.py NETLIST` | counts the resistors, nodes, largest node degree and value range of VDD and VSS in an extracted netlist |
 | `python3 -m clinch.gradients` | prints the placement's sensitivity to linear and second-order threshold gradients, as tabled in `doc/dac_array.md` |
-| `signoff sim signoff/dac.toml wiring_drops --corner ss_hot` | prints the supply, bus and strap drops of the extracted array with every element on OUTP at 1.3 V |
+| `signoff sim signoff/dac.toml wiring_drops --corner ss_hot` | prints the supply, bus and strap drops of the extracted array with every element on OUTP at 1.3 V, the bias mirror's ground above the VSS pin, and each stage's least cascode margin over the schematic's vdsat |
 | `signoff sim signoff/dac.toml op_time --corner tt` | prints the read time, and the analysis time and Newton iterations of each of six operating points of the extracted array in one run |
 
 On a fresh machine `.ci/run` installs what the tests need and then calls

@@ -7,8 +7,9 @@ every cascode, and it holds the array in power-down. The chip's reference
 sources IREF = 4 uA into the IREF pin while PD is low. An nfet diode takes
 it, and an nfet mirror in 4 uA units feeds 400 uA into a master of 400 of
 the array's own unit cells and 40 uA into a VBC diode. The master sets VBP
-at 1 uA a unit. The VBC diode is one pfet of the cascode's own size at
-40 uA, so the cascode gate tracks the cascode's threshold. The cell is
+at 1 uA a unit. The VBC diode is one pfet of the cascode's length and
+0.5 um wider, at 40 uA, so the cascode gate tracks the cascode's
+threshold. The cell is
 written by `clinch/cells/bias.py`, with the mirror of
 `clinch/cells/current_mirror.py` and the resistor of
 `clinch/cells/poly_resistor.py`.
@@ -19,7 +20,7 @@ written by `clinch/cells/bias.py`, with the mirror of
 | Master feed | nfet_01v8 | 0.5 | 2 | 100 | ng | VBP |
 | VBC feed | nfet_01v8 | 0.5 | 2 | 10 | ng | VBC |
 | Master source, cascode | unit_source | 9, 4 | 12, 0.5 | 400 | VBP, VBC | VBP |
-| VBC diode | pfet_01v8 | 4 | 0.5 | 1 | VBC | VBC |
+| VBC diode | pfet_01v8 | 4.5 | 0.5 | 1 | VBC | VBC |
 | VBC pull-up | pfet_01v8 | 0.42 | 0.35 | 1 | pdb | VBC |
 | Keep-alive sources | pfet_01v8 | 9 | 12 | 5 in series | VBP | |
 | Keep-alive cascode | pfet_01v8 | 4 | 0.5 | 1 | VSS | VBP |
@@ -59,7 +60,7 @@ each array unit carried 1.28 to 1.34 uA against the master's 1 uA (a run of
 30 mV above the VBP that the array saw.
 
 The VBC diode puts the cascode gate one cascode threshold and overdrive
-below VDD. The array's cascodes carry 1 uA at a 40th of the diode's
+below VDD. The array's cascodes carry 1 uA at a 45th of the diode's
 current density, so the unit source keeps its drain at its saturation
 voltage plus the difference of the two gate voltages. The 40 uA flow all
 the time, so the 12 pF of cascode gates are pulled down at 40 uA at
@@ -71,11 +72,11 @@ bias_states --schematic`):
 
 | Corner | IREF (V) | VBP (V) | VBC (V) | Unit mid (V) | Master (uA) | VBC branch (uA) | Keep-alive (uA) | Supply (uA) | Unit (uA) | Mirror gm/Id |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.943 | 0.570 | 0.468 | 1.506 | 387.4 | 38.2 | 0.187 | 426.7 | 0.968 | 4.8 |
-| ss_cold | 0.981 | 0.479 | 0.376 | 1.545 | 377.4 | 36.9 | 0.179 | 415.5 | 0.943 | 5.4 |
-| ss_hot | 0.995 | 0.634 | 0.518 | 1.473 | 386.2 | 37.9 | 0.189 | 425.3 | 0.965 | 3.9 |
-| ff_cold | 0.901 | 0.497 | 0.410 | 1.547 | 388.2 | 38.4 | 0.184 | 427.8 | 0.970 | 6.1 |
-| ff_hot | 0.902 | 0.654 | 0.559 | 1.478 | 393.8 | 39.0 | 0.193 | 434.0 | 0.984 | 4.5 |
+| tt | 0.943 | 0.570 | 0.489 | 1.523 | 387.4 | 38.3 | 0.188 | 426.9 | 0.968 | 4.8 |
+| ss_cold | 0.981 | 0.479 | 0.393 | 1.559 | 377.4 | 37.1 | 0.179 | 415.7 | 0.943 | 5.4 |
+| ss_hot | 0.995 | 0.634 | 0.541 | 1.492 | 386.2 | 38.1 | 0.190 | 425.5 | 0.965 | 3.9 |
+| ff_cold | 0.901 | 0.497 | 0.428 | 1.561 | 388.2 | 38.5 | 0.185 | 427.9 | 0.970 | 6.1 |
+| ff_hot | 0.902 | 0.654 | 0.581 | 1.496 | 393.8 | 39.1 | 0.194 | 434.1 | 0.984 | 4.5 |
 
 The mirror's outputs sit at VBP and VBC, 0.38 to 0.65 V, against the
 diode's 0.90 to 1.0 V, so the master gets 377 to 394 uA instead of 400 uA.
@@ -145,19 +146,20 @@ The wake bench `benches/bias_wake.sp` runs the extracted bias cell with 680
 instances of the extracted unit cell on VBP and VBC, drains at 0.9 V, so
 the kick is in the bench. It takes the operating points with PD low and
 with PD high, then runs 3 us from PD falling and finds the last moment the
-array current leaves 0.1 % of the operating point. From the sign-off run
-of the array's landing (`signoff run signoff/dac.toml`, whose logs are in
-`build/signoff/dac/spec/bias_wake`, extracted, five corners). The unit's
-tap contacts were thinned in that landing (`doc/dac_array.md`), which moved
-the wake by up to 8 ns and the unit current by up to 6 nA.
+array current leaves 0.1 % of the operating point. The table comes from
+`signoff sim signoff/dac.toml bias_wake --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot` on the drawing of this commit, with the
+VBC diode at 4.5 um, extracted. The unit current of 0.959 uA at tt lies
+within 0.4 % of the array's 0.963 uA (`doc/dac_array.md`, First bench); the table
+it replaces read 0.982 uA on a drawing before the array's tree supply.
 
 | Corner | Gate charged (ns) | VBC within 10 mV (ns) | Kick lowest at (ns) | Kick (mV) | Recovery (ns) | Wake (ns) | Time constant (ns) | Held VBP (mV) | Held VBP in current (%) | PD supply (uA) | Margin (mV) | Unit (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 409 | 445 | 389 | 107.4 | 972 | 1361 | 138.9 | 15.4 | 14.3 | 0.165 | 122.5 | 0.982 |
-| ss_cold | 467 | 484 | 428 | 91.6 | 901 | 1329 | 128.3 | 32.6 | 35.3 | 0.126 | 108.3 | 0.958 |
-| ss_hot | 434 | 453 | 389 | 102.8 | 1030 | 1419 | 150.7 | 21.8 | 18.3 | 0.161 | 137.0 | 0.978 |
-| ff_cold | 345 | 444 | 393 | 111.4 | 888 | 1281 | 123.6 | 9.9 | 10.6 | 0.168 | 104.6 | 0.985 |
-| ff_hot | 399 | 430 | 365 | 128.5 | 1052 | 1417 | 148.5 | -10.8 | -9.0 | 0.214 | 131.8 | 0.997 |
+| tt | 404 | 443 | 389 | 106.2 | 970 | 1359 | 141.5 | 13.1 | 12.3 | 0.165 | 105.4 | 0.959 |
+| ss_cold | 455 | 480 | 428 | 91.0 | 891 | 1319 | 128.4 | 30.5 | 33.4 | 0.126 | 93.1 | 0.933 |
+| ss_hot | 429 | 451 | 389 | 102.0 | 1021 | 1410 | 148.9 | 19.5 | 16.5 | 0.161 | 118.0 | 0.958 |
+| ff_cold | 344 | 442 | 388 | 110.5 | 882 | 1270 | 122.4 | 7.6 | 8.2 | 0.168 | 89.9 | 0.959 |
+| ff_hot | 394 | 428 | 365 | 127.5 | 1043 | 1408 | 147.3 | -13.1 | -11.0 | 0.214 | 113.3 | 0.976 |
 
 The mirror's gate is charged once it is within 1 % of its operating
 value, and VBC has fallen once it is within 10 mV of its own. VBC gets
@@ -170,8 +172,18 @@ run separated it. At four corners the kick is lowest before the gate has
 fully charged. The recovery runs from the kick's lowest point to the end
 of the wake. The held VBP in current terms is the held offset times the
 unit's gm/Id, positive for a current below its operating value. The wake
-stays 80 ns or more inside the bias row's 1.5 us, and the 2 us of the
-specification's wake row leave 0.5 us for the array's wiring and settling.
+stays 90 ns or more inside the bias row's 1.5 us, and the 2 us of the
+specification's wake row leave 0.59 us at ss 85 C for the array's wiring
+and settling.
+
+The bench's 680 units carry none of the array's VBC and VBP wiring, about
+3 pF and 14 pF by design review R12's count. As an estimate, not a run,
+3 pF more on VBC at the 40 uA feed over VBC's 1.26 V fall at ss 85 C adds
+about 95 ns before the cascodes turn on, and 14 pF more on VBP's 626 pF
+adds 2.2 % to the recovery's time constant, about 20 ns over the wake. The
+array should then wake in about 1.53 us at ss 85 C, 0.47 us inside the
+specification's row, which the wake bench of the array has still to
+measure.
 
 ## Choice of the remedy for the kick
 
@@ -210,13 +222,26 @@ The same deck sized the rest of the cell (runs `bias_choice_vbc`,
 | Choice | Figure over five corners |
 |---|---|
 | VBC diode 3.5 um | margin 116 to 157 mV |
-| VBC diode 4 um (chosen) | margin 100 to 135 mV |
-| VBC diode 4.5 um | margin 86 to 116 mV |
+| VBC diode 4 um (chosen first) | margin 100 to 135 mV |
+| VBC diode 4.5 um (chosen) | margin 86 to 116 mV |
 | Gate switch 0.42 um | wake 1.21 to 1.70 us, the gate charged in 0.54 us at ss_cold |
 | Gate switch 1 um (chosen) | wake 1.21 to 1.41 us |
 | Gate switch 4 um | wake 1.22 to 1.44 us |
 | Mirror unit 1 um by 1.5 um | gm/Id 7.2 to 10.2 |
 | Mirror unit 0.5 um by 2 um (chosen) | gm/Id 3.9 to 6.1 |
+
+The margin here is the unit source's, its source-drain voltage less its
+saturation voltage. A wider diode lifts VBC, which gives the cascode room
+and takes it from the source. The diode was first drawn at 4 um. On the
+extracted array at OUTP = 1.3 V and ss 85 C that left the least stage-1
+cascode 36 mV above saturation (`benches/wiring_drops.py`,
+`doc/dac_array.md`, Wiring drops), not the 50 mV that the unit's sizing
+promises (design review R11). On the schematic at OUTP = 1.3 V a stage-1
+cascode kept 47 mV at 4 um, 65 mV at 4.5 um and 81 mV at 5 um at ss 85 C,
+and the unit source 84 mV at 4.5 um and 72 mV at 5 um at ff -40 C, below
+the 80 mV floor of the row `bias_vbc_margin` (runs of the schematic with
+the diode's width edited in a copy of the view, not kept). The diode is
+now 4.5 um.
 
 ## Hand checks
 

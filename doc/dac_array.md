@@ -240,6 +240,46 @@ Drops are in mV.
 | Stage-3 least stack (V) | 0.456 | 0.451 | 0.440 |
 | Stage-4 least stack (V) | 0.481 | 0.479 | 0.475 |
 
+The bench also prints the rise of the bias mirror's ground above the VSS
+pin, and for each stage the least source-drain voltage of a cascode less
+its saturation voltage. The extracted devices carry no names that ngspice
+can probe, so the vdsat is the largest of the stage's cascodes in an
+operating point of the schematic (`views/dac_array.spice`) at the same
+corner and bias, which the bench runs after the extracted one. A
+mirror unit's rail is the lowest VSS node that one wire joins to its
+source.
+
+| Figure | tt | ss 85 C | ss -40 C | ff 85 C | ff -40 C |
+|---|---|---|---|---|---|
+| Mirror's rail above the VSS pin (mV) | 0.38 | 0.38 | 0.37 | 0.39 | 0.39 |
+| Mirror's sources above the VSS pin, largest (mV) | 2.02 | 2.02 | 1.97 | 2.06 | 2.02 |
+| Mirror's sources above the VSS pin, mean (mV) | 1.78 | 1.78 | 1.73 | 1.81 | 1.78 |
+| Stage-1 least cascode source-drain (V) | 0.177 | 0.145 | 0.200 | 0.158 | 0.216 |
+| Stage-2 least cascode source-drain (V) | 0.178 | 0.146 | 0.200 | 0.159 | 0.217 |
+| Stage-3 least cascode source-drain (V) | 0.180 | 0.145 | 0.199 | 0.162 | 0.221 |
+| Stage-4 least cascode source-drain (V) | 0.204 | 0.172 | 0.234 | 0.182 | 0.244 |
+| Cascode vdsat on the schematic, largest (V) | 0.080 | 0.090 | 0.068 | 0.089 | 0.067 |
+| Stage-1 cascode margin (mV) | 97.5 | 54.5 | 132.2 | 69.0 | 149.1 |
+| Stage-2 cascode margin (mV) | 98.5 | 55.2 | 132.7 | 70.3 | 150.3 |
+| Stage-3 cascode margin (mV) | 100.1 | 54.8 | 131.6 | 72.9 | 154.0 |
+| Stage-4 cascode margin (mV) | 124.9 | 81.5 | 166.3 | 92.9 | 177.3 |
+
+Every cascode keeps at least 54.5 mV above saturation at OUTP = 1.3 V.
+With the VBC diode at 4 um, as first drawn, the least stage-1 margin was
+36.1 mV at ss 85 C and 51.0 mV at ff 85 C on the previous extraction, and
+the diode is now 4.5 um wide (`doc/bias.md`).
+
+The mirror's rail stands 0.38 mV above the pin at tt. As a check, the
+bias cell's 427.6 uA (the run's VSS current) enters the 20 um strap evenly
+along the 268 um rail and leaves at the pin, 16.8 um past the rail's right
+end. At 125 mOhm per square the strap has 6.25 mOhm/um, so the rail's left
+end sits 6.25 mOhm/um x 427.6 uA x (268/2 + 16.8) um = 0.40 mV above the
+pin, and the run's strap node nearest it reads 0.38 mV. The mirror's
+sources stand another 1.6 mV higher, across each unit's own source contact
+of about 430 Ohm at the unit's 3.9 uA. That drop is alike for the IREF diode
+and the feeds, whose units are the same, so it moves the mirror's ratio
+little, but the sources stand 2.0 mV above the pin, not within 1 mV.
+
 The master sits 0.021 mV above the array, which runs the array about
 0.02 % below the master's current at gm/Id 9.2 /V. With the pin where the
 trunk of the array meets the strap, as it was drawn before, the master's
