@@ -172,8 +172,8 @@ ring carries no current of the bias cell. Before, the rail reached the
 ring's right side and the pin sat on the ring's top edge, and the bias
 cell's 429 uA flowed round the ring's 0.29 um of met1 (design review R10).
 With the strap, the full scale of the extracted array at tt rose from
-648.48 uA to 654.91 uA, both read with KLU at reltol 1e-4 (First bench
-below).
+648.48 uA to 654.91 uA, both read with KLU at reltol 1e-4 before the VBC
+diode was widened (First bench below).
 
 The counts below were read by `python3 benches/supply_network.py
 build/extracted/dac_array.spice` from `signoff extract signoff/dac.toml
@@ -457,16 +457,16 @@ and no mismatch.
 
 | Figure | Schematic at tt |
 |---|---|
-| Stage-1 element | 61.968 uA |
-| Stage-2 element | 15.492 uA |
-| Stage-3 element | 3.8731 uA |
-| Stage-4 element | 0.96835 uA |
-| Reference unit | 0.96835 uA |
-| Full scale | 658.41 uA |
-| Mean unit current (full scale over 680) | 0.96825 uA |
+| Stage-1 element | 61.962 uA |
+| Stage-2 element | 15.491 uA |
+| Stage-3 element | 3.8728 uA |
+| Stage-4 element | 0.96827 uA |
+| Reference unit | 0.96829 uA |
+| Full scale | 658.35 uA |
+| Mean unit current (full scale over 680) | 0.96816 uA |
 
 A stage-1 element is 64 times the reference unit less 0.01 %, which we
-have not traced to its cause, and the ratios come to 4.0000, 3.9999 and
+have not traced to its cause, and the ratios come to 3.9999, 3.9999 and
 3.9997 from stage 1 down. The mean unit current of 0.968 uA follows from
 the master's own current at tt, 387.4 uA instead of 400 uA
 (`doc/bias.md`).
@@ -478,24 +478,26 @@ of this commit. Currents are in uA.
 
 | Element | Stage 1 | Stage 2 | Stage 3 | Stage 4 |
 |---|---|---|---|---|
-| 0 | 61.6389 | 15.4099 | 3.85254 | 0.963103 |
-| 1 | 61.6389 | 15.4098 | 3.85255 | 0.963384 |
-| 2 | 61.6386 | 15.4098 | 3.85251 | 0.963587 |
-| 3 | 61.6388 | 15.4097 | 3.85249 | 0.963397 |
-| 4 | 61.6388 | 15.4096 | 3.85249 | 0.963116 |
-| 5 | 61.6389 | 15.4098 | 3.85251 | 0.962983 |
-| 6 | 61.6388 | 15.4099 | 3.85255 | 0.963017 |
-| 7 | 61.6389 | 15.4100 | 3.85254 | 0.962970 |
-| Schematic, every element | 61.968 | 15.492 | 3.8731 | 0.96835 |
+| 0 | 61.6333 | 15.4086 | 3.85223 | 0.963034 |
+| 1 | 61.6334 | 15.4085 | 3.85224 | 0.963315 |
+| 2 | 61.6332 | 15.4085 | 3.85220 | 0.963515 |
+| 3 | 61.6334 | 15.4084 | 3.85217 | 0.963326 |
+| 4 | 61.6334 | 15.4083 | 3.85217 | 0.963047 |
+| 5 | 61.6335 | 15.4085 | 3.85220 | 0.962914 |
+| 6 | 61.6334 | 15.4086 | 3.85224 | 0.962948 |
+| 7 | 61.6335 | 15.4087 | 3.85223 | 0.962901 |
+| Schematic, every element | 61.962 | 15.491 | 3.8728 | 0.96827 |
 
 Every element of the extracted array carries 0.53 % less than on the
-schematic, and the full scale is 654.91 uA against 658.41 uA. Before the
+schematic, and the full scale is 654.86 uA against 658.35 uA. Before the
 bias ground strap (Supply above) the bench read 648.55 uA with Sparse 1.3
 at reltol 1e-3 and 648.48 uA with KLU at 1e-4, 1.5 % short, and the bias cell's own extracted netlist, fed 4 uA alone, drew
 1.2 % less from VDD than its schematic, which pointed at the bias cell.
-The strap took 1.0 % of the shortfall away. The rest is not traced yet.
-Within stages 1 to 3 the elements agree to 0.003 %, and the ratios of the
-stage means come to 3.99997, 3.99993 and 3.99974 from stage 1 down. The
+The strap took 1.0 % of the shortfall away, and widening the VBC diode to
+4.5 um moved the full scale by less than 0.01 %. The rest is not traced
+part by part. Within stages 1 to 3 the elements agree to 0.003 %, and the
+ratios of the stage means come to 3.99996, 3.99991 and 3.99970 from stage
+1 down. The
 stage-4 elements spread by 0.064 %, since each is a single unit on the
 ring and sees the small drops of VDD and of the bias lines where it sits.
 
