@@ -501,6 +501,37 @@ ratios of the stage means come to 3.99996, 3.99991 and 3.99970 from stage
 stage-4 elements spread by 0.064 %, since each is a single unit on the
 ring and sees the small drops of VDD and of the bias lines where it sits.
 
+### The shortfall
+
+The extracted array's elements carry 0.53 % less than the schematic's. It
+was traced as far as the runs below at tt. The first four put one unit on
+VBP and VBC with its drain at 0.9 V, as `benches/bias_states.sp` does, on
+the cells that `signoff sim signoff/dac.toml bias_states` extracted (the
+bias cell and the unit cell alone), with the schematic cells of `views/`
+swapped in one at a time in copies of the deck. The last two are the
+array's own benches.
+
+| Run at tt | Unit current (uA) | Against the schematic |
+|---|---|---|
+| schematic bias cell and unit cell | 0.96828 | |
+| schematic bias cell, extracted unit cell | 0.96608 | -0.23 % |
+| extracted bias cell, schematic unit cell | 0.95938 | -0.92 % |
+| extracted bias cell and unit cell | 0.95721 | -1.14 % |
+| schematic array, mean unit (`array_currents`) | 0.96816 | |
+| extracted array, mean unit (`array_currents`) | 0.96303 | -0.53 % |
+
+The two cells' shares add: the bias cell alone costs 0.92 %, and its
+extracted netlist draws 421.85 uA from VDD against 426.87 uA on the
+schematic, with VBP 1.0 mV higher. The unit cell alone costs 0.23 %. In
+the array the VDD feed puts the master 0.021 mV above the array's units,
+0.02 % of current (Wiring drops above), and the mirror's rail and sources
+rise alike for the IREF diode and the feeds. The array stands 0.6 % above
+what the two cells give alone. The bias cell run alone is grounded at its
+own label on the 268 um mirror rail of 0.82 um met1, where the array
+grounds it through the strap, which is the likeliest cause, but no run
+has separated it, and the 0.92 % of the bias cell is not traced part by
+part.
+
 The same 16 points on the wedge placement with the VDD pin at the array's
 trunk (commit 1b20c1a) gave a full scale of 649.86 uA, stage-1 elements
 that spread by 0.02 % in a pattern symmetric about the middle element, and
