@@ -398,7 +398,11 @@ Fifth round: the redrawn array
        source contact, alike for the IREF diode and the feeds. The full
        scale at tt rose from 648.48 uA to 654.91 uA (``doc/dac_array.md``,
        Supply, Wiring drops and First bench). The remaining 0.53 % of
-       shortfall against the schematic is not traced part by part.
+       shortfall is traced to 0.03 %: 0.31 % in the mirror, whose feeds'
+       sources stand 0.65 mV above the IREF diode's, 0.23 % in the unit
+       cell's own extraction and 0.02 % in the VDD feed (``doc/dac_array.md``,
+       The shortfall). The mirror's sources at 2.0 mV are not within 1 mV
+       of the pin.
    * - R11
      - At OUTP = 1.3 V and ss 85 C the least stage-1 cascode sits about
        29 mV above saturation, not 50 mV.

@@ -522,15 +522,29 @@ array's own benches.
 
 The two cells' shares add: the bias cell alone costs 0.92 %, and its
 extracted netlist draws 421.85 uA from VDD against 426.87 uA on the
-schematic, with VBP 1.0 mV higher. The unit cell alone costs 0.23 %. In
-the array the VDD feed puts the master 0.021 mV above the array's units,
-0.02 % of current (Wiring drops above), and the mirror's rail and sources
-rise alike for the IREF diode and the feeds. The array stands 0.6 % above
-what the two cells give alone. The bias cell run alone is grounded at its
-own label on the 268 um mirror rail of 0.82 um met1, where the array
-grounds it through the strap, which is the likeliest cause, but no run
-has separated it, and the 0.92 % of the bias cell is not traced part by
-part.
+schematic. The unit cell alone costs 0.23 %. The bias cell's share lies in
+its mirror. Read from the same runs' node voltages, the IREF diode's
+source sits 0.98 mV above the bias cell's own VSS pin and the master
+feeds' sources 3.02 mV on average, so that the feeds see 2.04 mV less gate
+drive than the diode, which at the mirror's gm/Id of 4.8 /V is 0.98 % of
+their current. In the array, where the strap grounds the rail, the diode's
+source sits 1.21 mV above the VSS pin and the feeds' 1.86 mV on average
+(0.62 to 2.02 mV), 0.65 mV apart, which is 0.31 %. The array's shortfall
+then adds up as follows.
+
+| Part | Share at tt | Run |
+|---|---|---|
+| Mirror: feeds' sources 0.65 mV above the diode's | -0.31 % | `wiring_drops` at tt, node voltages |
+| Unit cell's own extraction | -0.23 % | schematic bias cell with the extracted unit cell |
+| VDD: master 0.021 mV above the array's units | -0.02 % | `wiring_drops` at tt |
+| Sum | -0.56 % | |
+| Extracted array against the schematic | -0.53 % | `array_currents` at tt |
+
+The remaining 0.03 % is not traced. Most of each mirror unit's source
+rise lies in its own source contact, about 430 Ohm at 3.9 uA, and the
+diode's single unit sits where its contact and the rail come to less than
+the feeds' average. A mirror whose units share their source contacts with
+the rail more evenly would take most of the 0.31 % away; it is not drawn.
 
 The same 16 points on the wedge placement with the VDD pin at the array's
 trunk (commit 1b20c1a) gave a full scale of 649.86 uA, stage-1 elements
