@@ -540,11 +540,12 @@ then adds up as follows.
 | Sum | -0.56 % | |
 | Extracted array against the schematic | -0.53 % | `array_currents` at tt |
 
-The remaining 0.03 % is not traced. Most of each mirror unit's source
-rise lies in its own source contact, about 430 Ohm at 3.9 uA, and the
-diode's single unit sits where its contact and the rail come to less than
-the feeds' average. A mirror whose units share their source contacts with
-the rail more evenly would take most of the 0.31 % away; it is not drawn.
+The parts come to 0.03 % more than the array shows, which is not traced.
+Most of each mirror unit's source rise lies in its own source contact,
+about 430 Ohm at 3.9 uA, and the diode's single unit sits where its
+contact and the rail come to less than the feeds' average. A mirror whose
+units reach the rail through lower and more even source resistance would
+take most of the 0.31 % away. It is not drawn.
 
 The same 16 points on the wedge placement with the VDD pin at the array's
 trunk (commit 1b20c1a) gave a full scale of 649.86 uA, stage-1 elements
