@@ -82,25 +82,28 @@ The whole of `.ci/run` was timed in a fresh clone with an empty HOME, once
 with all of this machine's cores and once restricted to two of them. Both
 runs ended SIGNOFF OPEN with the same items.
 
-| Cores | Command | Wall time at 58f543a | Wall time at 3a0041a | Wall time at 5c32b57 |
-|---|---|---|---|---|
-| 8 | `time env HOME=/tmp/emptyhome .ci/run` | 9 min 44 s | 6 min 3 s | 6 min 5 s |
-| 2 | `time env HOME=/tmp/emptyhome taskset -c 0,1 .ci/run` | 24 min 24 s | 9 min 0 s | 8 min 17 s |
+| Cores | Command | Wall time at 58f543a | Wall time at 3a0041a | Wall time at 5c32b57 | Wall time at 566c1f9 |
+|---|---|---|---|---|---|
+| 8 | `time env HOME=/tmp/emptyhome .ci/run` | 9 min 44 s | 6 min 3 s | 6 min 5 s | not run |
+| 2 | `time env HOME=/tmp/emptyhome taskset -c 0,1 .ci/run` | 24 min 24 s | 9 min 0 s | 8 min 17 s | 7 min 11 s |
 
 Each run was made with no other work on the machine, except that a
-pytest run of about 20 s shared the 8-core run at 5c32b57. On two cores
+pytest run of about 20 s shared the 8-core run at 5c32b57. The run at
+566c1f9 put Debian's python3 3.13 first on PATH (`PATH=/usr/bin:$PATH`),
+so that `.ci/run` built its virtual environment from it, and shared the
+machine with single ngspice runs. On two cores
 the sign-off reported the times below, and its checks overlap. Pytest
 took 16 to 21 s. No bench of the array is in CI yet, since no row of the
 specification uses one. The unit sizing study is not part of CI: it took
 6 minutes on 8 cores (`python3 benches/unit_sizing.py`).
 
-| Check | Two cores, before the array (2b318b7) | Two cores, rows fed at both ends (58f543a) | Two cores, tree supply (3a0041a) | Two cores, round-robin placement (5c32b57) |
-|---|---|---|---|---|
-| drc | 26 s | 130 s | 93 s | 84 s |
-| lvs | 26 s | 193 s | 135 s | 132 s |
-| pex | 101 s | 720 s | 435 s | 402 s |
-| spec | 781 s | 1436 s | 515 s | 473 s |
-| whole `.ci/run` | 13 min 15 s | 24 min 24 s | 9 min 0 s | 8 min 17 s |
+| Check | Two cores, before the array (2b318b7) | Two cores, rows fed at both ends (58f543a) | Two cores, tree supply (3a0041a) | Two cores, round-robin placement (5c32b57) | Two cores, bias ground strap (566c1f9) |
+|---|---|---|---|---|---|
+| drc | 26 s | 130 s | 93 s | 84 s | 83 s |
+| lvs | 26 s | 193 s | 135 s | 132 s | 83 s |
+| pex | 101 s | 720 s | 435 s | 402 s | 352 s |
+| spec | 781 s | 1436 s | 515 s | 473 s | 403 s |
+| whole `.ci/run` | 13 min 15 s | 24 min 24 s | 9 min 0 s | 8 min 17 s | 7 min 11 s |
 
 `signoff extract signoff/dac.toml dac_array` alone took 7 min 15 s on one
 core at 12e39b6, 6 min 13 s on the tree supply and 5 min 9 s on the
