@@ -27,7 +27,7 @@ On a fresh machine `.ci/run` installs what the tests need and then calls
 missing, creates a virtual environment `.venv` in the clone, installs
 klayout, numpy, scipy and pytest into it with pip, and puts it first on
 PATH, since a Debian python3 refuses pip outside a virtual environment. It
-fails when the sign-off says FAIL. To work the same way by hand:
+fails when the sign-off says FAIL. The same environment outside CI:
 
     python3 -m venv .venv
     .venv/bin/python -m pip install klayout numpy scipy pytest
