@@ -5,6 +5,8 @@ the extracted netlist of dac_array. The array is held at one operating
 point with OUTP at 1.3 V and OUTN, TBUS and REF at 0.9 V, and every node
 voltage is read back. Each unit is told apart by its cascode's drain: a
 bus or REF for the array, VBP for the bias cell's master, VDD for a dummy.
+A second run of the schematic at the same corner gives the cascodes'
+vdsat, which the extracted devices do not.
 
     signoff sim signoff/dac.toml wiring_drops --corner ss_hot
 """
@@ -241,8 +243,10 @@ def ground(nfets, wires, voltages):
     for one, other in wires:
         joined[one].append(other)
         joined[other].append(one)
-    rails = [(min(voltages.get(node, voltages[source]) for node in joined[source] + [source]) - pin) * 1e3
-             for source in sources]
+    missing = [node for source in sources for node in joined[source] if node not in voltages]
+    if missing:
+        raise ValueError(f"no voltage for node {missing[0]}")
+    rails = [(min(voltages[node] for node in joined[source] + [source]) - pin) * 1e3 for source in sources]
     return {"mirror_ground_mv": max(rises), "mirror_ground_mean_mv": sum(rises) / len(rises),
             "mirror_rail_mv": max(rails)}
 

@@ -215,3 +215,9 @@ def test_margin_without_a_vdsat_fails():
     saturation = {name: 0.08 for names in cascodes.values() for name in names if name != "c3_2"}
     with pytest.raises(ValueError, match="c3_2"):
         drops.margins(cascodes, saturation, {f"cascode_s{stage}_v": 0.15 for stage in (1, 2, 3, 4)})
+
+
+def test_mirror_rail_without_a_neighbour_voltage_fails(netlist, voltages):
+    del voltages["vss__r2"]
+    with pytest.raises(ValueError, match="vss__r2"):
+        drops.ground(netlist[2], netlist[3], voltages)
