@@ -87,5 +87,5 @@ def test_logic_pfets_are_long(stage):
 
     circuit = SwitchPair(stage).circuit()
     logic = [device for device in circuit.devices if device.kind == "pfet_01v8" and not device.name.startswith("switch_")]
-    assert len(logic) == 8
+    assert len(logic) == 14
     assert min(device.l for device in logic) >= 350

@@ -28,7 +28,7 @@ COLUMNS = 25
 ROWS = 29
 
 # Switch row: one pair an element at a fixed pitch, stage 1 first.
-SWITCH_PITCH = 16900
+SWITCH_PITCH = 23100
 SWITCH_LEFT = 6000
 
 # Output straps below the channel, top to bottom, with their widths. Each

@@ -12,10 +12,18 @@ on, so the element current is never interrupted and the cascode stays in
 saturation. A plain inverter chain crossed high on the falling data edge
 (1.18 V at tt), which opened both switches at once.
 
+The test switch keeps the same rule on T edges (design review R1). Its gate
+gtest is pulled down by T, and pulled up only while T is low and one output
+gate has fallen, and the output gates are lifted by T only through a pfet
+whose gate is gtest. When the test switch took gt, it turned off before
+either output gate had fallen, and the bus of a stage-1 element fed by an
+ideal 64 uA rose 741 mV at ss -40 C.
+
     gt = not T
     db = not D
-    gp falls when D and gt, rises when not D and gn low, or not gt
-    gn falls when db and gt, rises when not db and gp low, or not gt
+    gtest falls when T, rises when not T and (gp low or gn low)
+    gp falls when D and gt, rises when not D and gn low, or not gt and gtest low
+    gn falls when db and gt, rises when not db and gp low, or not gt and gtest low
 """
 
 import klayout.db as kdb
@@ -37,11 +45,11 @@ LOGIC_NFET = (840, 150)
 SPREAD_LONG = 450
 SPREAD_SHORT = 650
 
-TRACKS = ["T", "D", "db", "gt", "gp", "gn"]
+TRACKS = ["T", "D", "db", "gt", "gtest", "gp", "gn"]
 TAP_GAP = 400
 WELL_ENCLOSURE = 200
 REGION_GAP = 500
-NFETS = ["nfets_inverters", "nfets_gates"]
+NFETS = ["nfets_test", "nfets_inverters", "nfets_gates"]
 PFETS = ["pfets_inverters", "pfets_gates", "switches", "test"]
 
 
@@ -57,7 +65,7 @@ class SwitchPair(Cell):
         circuit = Circuit(self.name, self.ports)
 
         # switches
-        for output, gate in (("OUTP", "gp"), ("OUTN", "gn"), ("TBUS", "gt")):
+        for output, gate in (("OUTP", "gp"), ("OUTN", "gn"), ("TBUS", "gtest")):
             circuit.mos(f"switch_{output.lower()}", "pfet_01v8", output, gate, "BUS", "VDD",
                         self.switch_width, SWITCH_LENGTH)
 
@@ -66,9 +74,16 @@ class SwitchPair(Cell):
             circuit.mos(f"{output}_p", "pfet_01v8", output, data, "VDD", "VDD", *LOGIC_PFET)
             circuit.mos(f"{output}_n", "nfet_01v8", output, data, "VSS", "VSS", *LOGIC_NFET)
 
-        # output gates, each lifted only through the other
+        # test switch gate, lifted only through a fallen output gate
+        circuit.mos("gtest_n", "nfet_01v8", "gtest", "T", "VSS", "VSS", *LOGIC_NFET)
+        for output in ("gp", "gn"):
+            circuit.mos(f"gtest_{output}_a", "pfet_01v8", f"gtest_{output}", output, "VDD", "VDD", *LOGIC_PFET)
+            circuit.mos(f"gtest_{output}_b", "pfet_01v8", "gtest", "T", f"gtest_{output}", "VDD", *LOGIC_PFET)
+
+        # output gates, each lifted only through the other or through the test switch's gate
         for output, data, other in (("gp", "D", "gn"), ("gn", "db", "gp")):
-            circuit.mos(f"{output}_test", "pfet_01v8", output, "gt", "VDD", "VDD", *LOGIC_PFET)
+            circuit.mos(f"{output}_test_a", "pfet_01v8", f"{output}_hold", "gt", "VDD", "VDD", *LOGIC_PFET)
+            circuit.mos(f"{output}_test_b", "pfet_01v8", output, "gtest", f"{output}_hold", "VDD", *LOGIC_PFET)
             circuit.mos(f"{output}_lift_a", "pfet_01v8", f"{output}_lift", data, "VDD", "VDD", *LOGIC_PFET)
             circuit.mos(f"{output}_lift_b", "pfet_01v8", output, other, f"{output}_lift", "VDD", *LOGIC_PFET)
             circuit.mos(f"{output}_pull_a", "nfet_01v8", output, data, f"{output}_stack", "VSS", *LOGIC_NFET)
@@ -78,14 +93,16 @@ class SwitchPair(Cell):
     def rows(self):
         width = self.switch_width
         return {
+            "nfets_test": Row("nfet", *LOGIC_NFET, ["gtest", "VSS"], ["T"], ["top"], SPREAD_SHORT),
             "nfets_inverters": Row("nfet", *LOGIC_NFET, ["gt", "VSS", "db"], ["T", "D"], ["top"] * 2, SPREAD_SHORT),
             "nfets_gates": Row("nfet", *LOGIC_NFET, ["gp", "gp_stack", "VSS", "gn_stack", "gn"], ["D", "gt", "gt", "db"],
                                ["top"] * 4, SPREAD_SHORT),
-            "pfets_inverters": Row("pfet", *LOGIC_PFET, ["gt", "VDD", "db"], ["T", "D"], ["bottom"] * 2, SPREAD_LONG),
-            "pfets_gates": Row("pfet", *LOGIC_PFET, ["gn", "gn_lift", "VDD", "gp_lift", "gp", "VDD", "gn"],
-                               ["gp", "db", "D", "gn", "gt", "gt"], ["bottom"] * 6, SPREAD_LONG),
+            "pfets_inverters": Row("pfet", *LOGIC_PFET, ["db", "VDD", "gtest_gp", "gtest", "gtest_gn", "VDD", "gt"],
+                                   ["D", "gp", "T", "T", "gn", "T"], ["bottom"] * 6, SPREAD_LONG),
+            "pfets_gates": Row("pfet", *LOGIC_PFET, ["gn", "gn_lift", "VDD", "gp_lift", "gp", "gp_hold", "VDD", "gn_hold", "gn"],
+                               ["gp", "db", "D", "gn", "gtest", "gt", "gt", "gtest"], ["bottom"] * 8, SPREAD_LONG),
             "switches": Row("pfet", width, SWITCH_LENGTH, ["OUTP", "BUS", "OUTN"], ["gp", "gn"], ["bottom"] * 2),
-            "test": Row("pfet", width, SWITCH_LENGTH, ["BUS", "TBUS"], ["gt"], ["bottom"]),
+            "test": Row("pfet", width, SWITCH_LENGTH, ["BUS", "TBUS"], ["gtest"], ["bottom"]),
         }
 
     def draw(self, book):
