@@ -205,8 +205,15 @@ Second round: the first cells
      - medium
      - The test switch turns off only after one output gate has fallen,
        and the output gates rise only after the test switch is on.
-     - Not built yet. No bench toggles T, and no pending row holds the
-       T-edge rows, because the locked list has none to narrow.
+     - Rows ``t_glitch_s1`` to ``t_glitch_s4`` of
+       ``benches/switch_pair.sp`` on the extracted switch pairs, and
+       ``slice_t_glitch`` and ``slice_t_margin`` of
+       ``benches/slice_edges.sp`` on the extracted ``element_slice``, at
+       five corners, with T rising and falling with D low, high and
+       changing on the same edge (``doc/switch_pair.md``,
+       ``doc/element_slice.md``). ``tests/test_edges.py`` runs both
+       benches on a copy whose test switch takes gt again, which fails
+       their glitch rows, and on the repaired driver, which holds them.
    * - R2
      - The 680-unit array at schematic level takes about 80 CPU-minutes of
        Monte Carlo with the default solver.

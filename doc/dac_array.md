@@ -127,8 +127,17 @@ Below the array the spines change to met2 and land on one met3 track for
 each element in the gathering channel. From each track a met2 drop falls
 past the OUTP, OUTN and TBUS straps to the bus via of its switch pair,
 whose outputs rise on met2 to their straps. The switch pairs stand in one
-row at a pitch of 16.9 um with their tops aligned, so that their n-taps
-share one VDD rail. The bias cell sits to the right of the array, and its
+row at a pitch of 23.1 um with their tops aligned, so that their n-taps
+share one VDD rail. The pitch was 16.9 um until the test switch got a gate
+of its own (`doc/switch_pair.md`). The wider row still fits inside the
+block's outline. Summed over the capacitors of the extracted netlists of
+6fb4b30 and of the sign-off run of fdea9e0, the 32 element buses carry
+23.63 and 24.11 pF, most of the difference on stage 4 (0.83 and 1.12 pF),
+and OUTP 0.18 and 0.21 pF. `signoff sim signoff/dac.toml array_currents
+--corner tt` on the extracted array of fdea9e0 gave a full scale of 654.85
+uA and 61.633 uA for each stage-1 element, against 654.86 and 61.633 uA on
+the 16.9 um row. The other figures below the Layout section were made on
+the 16.9 um row. The bias cell sits to the right of the array, and its
 VBP and VBC tracks run out on met3 to the array's right-hand straps, VBC
 passing under the VBP strap on met2.
 

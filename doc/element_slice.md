@@ -16,7 +16,7 @@ element under test before the array is drawn. The cell is written by
 | Cascode | pfet_01v8 | 4 | 0.5 | VBC |
 | OUTP switch | pfet_01v8 | 0.42 | 0.15 | gp |
 | OUTN switch | pfet_01v8 | 0.42 | 0.15 | gn |
-| Test switch | pfet_01v8 | 0.42 | 0.15 | gt |
+| Test switch | pfet_01v8 | 0.42 | 0.15 | gtest |
 
 The source size comes from the Monte Carlo sizing study in `doc/unit_sizing.md`,
 which sizes the unit for the weight ratios of every die.
@@ -164,3 +164,42 @@ A scratch copy of the tt schematic netlist with the plan's two-inverter
 driver, run through the same deck before the driver was changed, gave a
 share of 0.017 and 7.5 uA on TBUS from a dead element, so the bench tells
 the two drivers apart. That copy is not kept in the repository.
+
+## Edges
+
+`benches/slice_edges.sp` biases the slice as above, holds both outputs at
+1.3 V and drives D and T through the same edges as `benches/switch_pair.sp`
+(`doc/switch_pair.md`), with the real unit in place of an ideal source. It
+prints the bus excursion on the D edges and on the T edges, measured as in
+that bench, and the cascode's margin, its source-drain voltage less its
+saturation voltage, at the operating point and at its lowest over the span
+of the D edges and of every T edge. The extracted slice's devices are
+renumbered, so the saturation voltage is read at the operating point from
+the replica's cascode, which carries the same current at the same gate and
+source, and held through the edges.
+
+The test bus sits at 1.3 V, level with the outputs and above the check's
+0.7 to 1.1 V. From 0.9 V the bus climbs 0.4 V on its own as T falls, and
+an interruption of the current hides in that climb. On the schematic at tt
+with the kit's models, the driver whose test switch took gt gave 4.1 mV
+with the test bus at 0.9 or 1.1 V and 120.6 mV at 1.3 V, where its cascode
+came within 12.4 mV of saturation. The repaired driver gave 5.3, 5.7 and
+15.0 mV. These runs were made with the helpers of `tests/test_edges.py`,
+which keeps the 1.3 V case as a test.
+
+The figures are from the extracted slice in the sign-off run of commit
+fdea9e0. The settled margin and the D-edge figures, which no row reads,
+are from the same run's logs.
+
+| Corner | slice_t_glitch (mV) | slice_t_margin (mV) | D-edge glitch (mV) | Settled margin (mV) |
+|---|---|---|---|---|
+| tt | 13.7 | 119.0 | 4.4 | 132.1 |
+| ss_cold | 27.7 | 131.5 | 4.4 | 158.7 |
+| ss_hot | 13.4 | 87.4 | 4.5 | 100.2 |
+| ff_cold | 14.3 | 156.4 | 4.4 | 170.1 |
+| ff_hot | 10.3 | 100.1 | 4.5 | 109.5 |
+
+The rows ask for at most 50 mV on the T edges, the limit of the switch
+pairs' glitch rows, and a margin above zero after every T edge, so that
+the cascode stays in saturation. The lowest margin is 12.8 mV under the
+settled one at ss_hot, where the settled margin is least.
