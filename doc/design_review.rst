@@ -36,9 +36,12 @@ Ordinary operation
      - high
      - Element current referred to the sample's mean unit current, common
        error printed apart.
-     - Not built yet: ``dac:spec:s1_sigma_e0*`` to ``e7``. The unit sizing
-       sweep (``doc/unit_sizing.md``) already refers each unit to the mean
-       of its run.
+     - Rows ``s1_sigma_e0`` to ``e7`` of the ``mismatch`` bench
+       (``benches/matching.py``) on the extracted ``dac_array``, each
+       element referred to the sample's mean unit current, and the stretch
+       row ``s1_abs_sigma_e0`` with the absolute current
+       (``doc/matching.md``). ``tests/test_matching.py`` holds the tt
+       samples against sigma_u / 8 from the unit sizing sweep.
    * - O3
      - Weak-inversion loads leave a good element 15 to 20 mV above the
        threshold of the wake-up check.
@@ -77,7 +80,8 @@ Budgets
      - As O2.
      - The unit is sized from a 30-sample sweep at tt, ss -40 C and
        ff -40 C (``benches/unit_sizing.py``, ``doc/unit_sizing.md``). The
-       stage-1 rows are not built yet: ``dac:spec:s1_sigma_e0*`` to ``e7``.
+       stage-1 rows read 0.047 to 0.088 % on the extracted array
+       (``doc/matching.md``).
    * - B2
      - 32 drivers with short pfets leak 1.3 uA at ff 85 C.
      - high
@@ -140,8 +144,9 @@ Limits, errors and mode changes
        never see it.
      - high
      - Stage-1 rows at tt, ss -40 C and ff -40 C.
-     - The unit sizing sweep runs tt, ss_cold and ff_cold. The rows are
-       not built yet: ``dac:spec:s1_sigma_e0*`` to ``e7``.
+     - The unit sizing sweep runs tt, ss_cold and ff_cold, and so do the
+       30 samples of the ``mismatch`` bench on the extracted array
+       (``doc/matching.md``).
    * - L3
      - Wake at ss -40 C with a 4 uA VBC branch takes 2.2 us.
      - medium
@@ -227,9 +232,12 @@ Second round: the first cells
        of 9 A for 0.2 uA. ``bias_wake`` therefore chooses the default
        solver again for its operating points and checks the start of its
        KLU transient against them (``doc/bias.md``). The extracted array's
-       run time against the schematic's is in ``README.md``. The fewer
-       operating points per sample belong to the matching benches, which
-       are not built yet: ``dac:spec:s1_sigma_e0*`` and the ratio rows.
+       run time against the schematic's is in ``README.md``. The
+       matching benches take one operating point a sample, with a
+       zero-volt source on every switch's bus terminal, where steering
+       took five and sixteen (``benches/matching.py``,
+       ``doc/matching.md``). The two-core time of the whole ``.ci/run``
+       with them was not measured.
 
 Third round: the benches of the binding rows
 --------------------------------------------
@@ -254,21 +262,20 @@ Third round: the benches of the binding rows
        ``doc/unit_sizing.md``) chooses the unit of W = 9 um and L = 12 um
        by the predicted spread of ratio_34 at ff_cold, and a group of 32
        stage-3 and 8 stage-4 drawn units (``benches/unit_group.sp``) checks
-       the prediction. The rows themselves are not built yet:
-       ``dac:spec:ratio_mc_12*``, ``dac:spec:ratio_mc_23*`` and
-       ``dac:spec:ratio_mc_34*``.
+       the prediction. Rows ``ratio_mc_12``, ``ratio_mc_23`` and
+       ``ratio_mc_34`` of the ``mismatch`` bench hold on the extracted
+       array at tt, ss_cold and ff_cold, ratio_34 within 3.9637 to 4.0337
+       (``doc/matching.md``).
    * - R4
      - A systematic error of one stage-1 element, such as a supply drop
        at its units, does not show in a sigma over samples.
      - medium
      - The weights bench prints the largest deviation of a stage-1
        element from the stage-1 mean, held to 0.25 % by our own row.
-     - Not built yet. The weights bench and its ``s1_dev`` row are not
-       written: ``dac:spec:ratio_12*``. The array's first bench
-       (``benches/array_currents.sp``) prints every element current of the
-       schematic and gates nothing. On the extracted array a point takes
-       4 to 5 s after the read, and about 50 s at ff_cold (R14,
-       ``doc/dac_array.md``).
+     - Row ``s1_dev`` of the ``weights`` bench (``benches/matching.py``)
+       on the extracted array at five corners, at most 0.00043 %
+       (``doc/matching.md``). No planted case of a dropped element supply
+       is run against it yet.
    * - R5
      - A transient bench that takes its final value from its own trace
        hides a slow tail or a start-up boost.

@@ -20,6 +20,7 @@ netlist beside its GDS from the same description.
 | `python3 benches/supply_network.py NETLIST` | counts the resistors, nodes, largest node degree and value range of VDD and VSS in an extracted netlist |
 | `python3 -m clinch.gradients` | prints the placement's sensitivity to linear and second-order threshold gradients, as tabled in `doc/dac_array.md` |
 | `signoff sim signoff/dac.toml wiring_drops --corner ss_hot` | prints the supply, bus and strap drops of the extracted array with every element on OUTP at 1.3 V, the bias mirror's ground above the VSS pin, and each stage's least cascode margin over the schematic's vdsat |
+| `signoff sim signoff/dac.toml mismatch --corner tt --samples 2` | prints the stage-1 element currents and the ratios of the extracted array from one operating point a sample, as do `elements` and `weights` (`doc/matching.md`) |
 | `signoff sim signoff/dac.toml op_time --corner tt` | prints the read time, and the analysis time and Newton iterations of each of six operating points of the extracted array in one run |
 
 On a fresh machine `.ci/run` installs what the tests need and then calls
@@ -93,8 +94,12 @@ pytest run of about 20 s shared the 8-core run at 5c32b57. The run at
 so that `.ci/run` built its virtual environment from it, and shared the
 machine with single ngspice runs. On two cores
 the sign-off reported the times below, and its checks overlap. Pytest
-took 16 to 21 s. No bench of the array is in CI yet, since no row of the
-specification uses one. The unit sizing study is not part of CI: it took
+took 16 to 21 s. These runs were made before the matching benches of the
+array. With them, `signoff run signoff/dac.toml` took 24 min 18 s on 8
+cores in the working tree after e387cad (84 CPU-minutes, spec 1,455 s),
+with the 125 runs of `benches/matching.py` four at a time for memory. The
+whole `.ci/run` on two cores was not timed with them. From the CPU time it
+would take about 45 minutes. The unit sizing study is not part of CI: it took
 6 minutes on 8 cores (`python3 benches/unit_sizing.py`).
 
 | Check | Two cores, before the array (2b318b7) | Two cores, rows fed at both ends (58f543a) | Two cores, tree supply (3a0041a) | Two cores, round-robin placement (5c32b57) | Two cores, bias ground strap (566c1f9) |
