@@ -22,6 +22,8 @@ import tempfile
 import time
 from pathlib import Path
 
+from wiring_drops import BUS_ABOVE, SPICEINIT, net_of, raw_values
+
 OUTPUTS = 0.9
 UNITS = {1: 64, 2: 16, 3: 4, 4: 1}
 FULL_SCALE_UNITS = 8 * sum(UNITS.values())
@@ -32,8 +34,6 @@ ELEMENT = re.compile(r"bus(\d)_(\d)$")
 # The difference is junction leakage and the solver's tolerance.
 BALANCE = 1e-5
 
-# First guesses of each stage's bus above its output, as in benches/array_currents.sp.
-BUS_ABOVE = {1: 0.17, 2: 0.16, 3: 0.13, 4: 0.07}
 
 DECK = """Element currents of dac_array, every element on OUTP
 .include {header}
@@ -70,14 +70,6 @@ quit
 # clones on one machine share them.
 RUN_MEMORY_GB = 4
 SLOTS = Path(tempfile.gettempdir()) / "clinch_matching_slots"
-
-# One thread a run, and the kit's models read as HSPICE would.
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
-
-
-def net_of(node):
-    """The net a piece of an extracted net belongs to, in lower case."""
-    return node.split("__", 1)[0].lower()
 
 
 def length(words):
@@ -125,22 +117,11 @@ def with_ammeters(text):
 
 def read_currents(path):
     """Branch currents of an ascii raw file of one operating point, by source name in lower case."""
-    lines = Path(path).read_text().splitlines()
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        names_at = lines.index("Variables:") + 1
-        values_at = lines.index("Values:") + 1
-    except (StopIteration, ValueError):
-        raise ValueError(f"{path} is not an ascii raw file") from None
-    variables = [line.split() for line in lines[names_at:names_at + count]]
-    words = " ".join(lines[values_at:]).split()
-    if len(words) != count + 1 or any(len(variable) != 3 for variable in variables):
-        raise ValueError(f"{path} holds {len(words) - 1} values for {count} variables")
     currents = {}
-    for (_, name, kind), word in zip(variables, words[1:]):
+    for name, kind, value in raw_values(path):
         if kind == "current":
             name = re.sub(r"^i\((.+)\)$", r"\1", name.lower()).removesuffix("#branch")
-            currents[name.split(".")[-1]] = float(word)
+            currents[name.split(".")[-1]] = value
     return currents
 
 

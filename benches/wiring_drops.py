@@ -106,8 +106,8 @@ def read_netlist(path):
     return ports, pfets, nfets, ground_wires
 
 
-def read_raw(path):
-    """Node voltages of an ascii raw file of one operating point, by node name."""
+def raw_values(path):
+    """(name, kind, value) of every variable of an ascii raw file of one operating point."""
     lines = Path(path).read_text().splitlines()
     try:
         count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
@@ -119,11 +119,16 @@ def read_raw(path):
     words = " ".join(lines[values_at:]).split()
     if len(words) != count + 1 or any(len(variable) != 3 for variable in variables):
         raise ValueError(f"{path} holds {len(words) - 1} values for {count} variables")
+    return [(name, kind, float(word)) for (_, name, kind), word in zip(variables, words[1:])]
+
+
+def read_raw(path):
+    """Node voltages of an ascii raw file of one operating point, by node name."""
     voltages = {}
-    for (_, name, kind), word in zip(variables, words[1:]):
+    for name, kind, value in raw_values(path):
         if kind == "voltage":
             name = re.sub(r"^v\((.+)\)$", r"\1", name)
-            voltages[name.removeprefix("xdut.")] = float(word)
+            voltages[name.removeprefix("xdut.")] = value
     return voltages
 
 
