@@ -22,13 +22,14 @@ import tempfile
 import time
 from pathlib import Path
 
-from wiring_drops import BUS_ABOVE, SPICEINIT, net_of, raw_values
+from wiring_drops import BUS_ABOVE, SPICEINIT, net_of, raw_values, read_raw
 
-OUTPUTS = 0.9
+OUTPUTS = float(os.environ.get("SIGNOFF_OUTPUTS", "0.9"))
 UNITS = {1: 64, 2: 16, 3: 4, 4: 1}
 FULL_SCALE_UNITS = 8 * sum(UNITS.values())
 SWITCH_LENGTH = 0.15
 ELEMENT = re.compile(r"bus(\d)_(\d)$")
+PAIR = re.compile(r"switch_pair_s\d$", re.IGNORECASE)
 
 # Sum of the element currents against the current of the three outputs.
 # The difference is junction leakage and the solver's tolerance.
@@ -83,10 +84,13 @@ def length(words):
 def with_ammeters(text):
     """The netlist with a zero-volt source at each switch's bus terminal, and each element's sources.
 
+    The extracted netlist is flat and each element bus meets three switch
+    devices. The schematic keeps each element's switch pair as one instance.
+
     Returns the new text, the ports of dac_array and {(stage, index): [source names]}.
     """
     lines = text.replace("\n+", " ").splitlines()
-    out, ports, meters, inside = [], None, [], False
+    out, ports, meters, kinds, inside = [], None, [], set(), False
     for line in lines:
         words = line.split()
         if words and words[0].lower() == ".subckt" and words[1] == "dac_array":
@@ -96,22 +100,35 @@ def with_ammeters(text):
             out += [f"Vammeter{number} {node} ammeter{number} 0" for number, (_, node) in enumerate(meters)]
         elif inside and words and words[0][0] in "Xx" and len(words) > 5 and words[5].endswith("pfet_01v8"):
             if abs(length(words[6:]) - SWITCH_LENGTH) < 1e-6:
+                kinds.add("switch")
                 for position in (1, 3):
                     found = ELEMENT.match(net_of(words[position]))
                     if found:
                         meters.append(((int(found[1]), int(found[2])), words[position]))
                         words[position] = f"ammeter{len(meters) - 1}"
                 line = " ".join(words)
+        elif inside and words and words[0][0] in "Xx" and PAIR.match(words[-1]):
+            kinds.add("pair")
+            found = ELEMENT.match(net_of(words[3]))
+            if found:
+                meters.append(((int(found[1]), int(found[2])), words[3]))
+                words[3] = f"ammeter{len(meters) - 1}"
+            line = " ".join(words)
         out.append(line)
     if ports is None:
         raise ValueError("the netlist holds no dac_array")
     names = {}
     for number, (element, _) in enumerate(meters):
         names.setdefault(element, []).append(f"vammeter{number}")
+
+    # three switches an element when extracted, one switch pair in the schematic
+    if len(kinds) > 1:
+        raise ValueError("the netlist holds both switch pairs and switch devices")
+    switches = 1 if kinds == {"pair"} else 3
     expected = {(stage, index) for stage in UNITS for index in range(8)}
-    if set(names) != expected or any(len(sources) != 3 for sources in names.values()):
+    if set(names) != expected or any(len(sources) != switches for sources in names.values()):
         counts = {f"s{stage}_{index}": len(sources) for (stage, index), sources in sorted(names.items())}
-        raise ValueError(f"not three switches on every element bus: {counts}")
+        raise ValueError(f"not {switches} switches on every element bus: {counts}")
     return "\n".join(out) + "\n", ports, names
 
 
@@ -140,6 +157,16 @@ def element_currents(currents, names):
     return elements, full_scale
 
 
+def bus_voltages(path):
+    """Mean voltage of each stage's eight element buses, at the node that carries the bus's name."""
+    voltages = read_raw(path)
+    names = [f"bus{stage}_{index}" for stage in UNITS for index in range(8)]
+    missing = [name for name in names if name not in voltages]
+    if missing:
+        raise ValueError(f"no voltage for {missing[0]}")
+    return {stage: sum(voltages[f"bus{stage}_{index}"] for index in range(8)) / 8 for stage in UNITS}
+
+
 def figures(kind, elements, full_scale):
     """The printed figures of one bench: mismatch, elements or weights."""
     unit = full_scale / FULL_SCALE_UNITS
@@ -156,6 +183,7 @@ def figures(kind, elements, full_scale):
         found.update(ratios)
         deviations = [abs(elements[(1, index)] / stage_mean[1] - 1) for index in range(8)]
         found["s1_dev_pct"] = max(deviations) * 100
+        found["s1_e0_abs_ua"] = elements[(1, 0)] * 1e6
     else:
         raise ValueError(f"no bench {kind}; mismatch, elements or weights")
     found["fs_ua"] = full_scale * 1e6
@@ -212,7 +240,10 @@ def main(kind):
     if run.returncode != 0 or not raw.exists():
         raise RuntimeError(f"ngspice failed on {path}, see matching.log")
     elements, full_scale = element_currents(read_currents(raw), names)
-    for name, value in figures(kind, elements, full_scale).items():
+    found = figures(kind, elements, full_scale)
+    if kind == "weights":
+        found.update({f"bus{stage}_v": voltage for stage, voltage in bus_voltages(raw).items()})
+    for name, value in found.items():
         print(f"{name} = {value:.7g}")
 
 

@@ -1,6 +1,10 @@
 """The matching bench: ammeters on the switches, the raw file, and the figures of its three benches."""
 
+import ast
 import math
+import os
+import shutil
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -86,8 +90,39 @@ def test_no_array_fails():
         matching.with_ammeters(netlist().replace("dac_array", "dac_array_rows"))
 
 
-def raw(currents, values=None):
-    variables = ["\t0\tv(outp)\tvoltage"] + [f"\t{number}\t{name}\tcurrent" for number, name in enumerate(currents, 1)]
+def pair_netlist(switches=False):
+    """A schematic dac_array of one switch pair instance on every element bus, with one switch device if asked."""
+    buses = " ".join(f"bus{stage}_{index}" for stage in STAGES for index in range(8))
+    lines = [f".subckt dac_array {PORTS}", f"Xunits VDD vbp vbc REF {buses} dac_array_units"]
+    lines += [f"Xswitch{stage}_{index} VDD VSS bus{stage}_{index} D{stage}_{index} T{stage}_{index} OUTP OUTN TBUS "
+              f"switch_pair_s{stage}" for stage in STAGES for index in range(8)]
+    if switches:
+        lines.append("X1 OUTP gp_1 bus1_0 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15")
+    lines.append(".ends dac_array")
+    return "\n".join(lines) + "\n"
+
+
+def test_ammeters_on_every_switch_pair():
+    text, _, names = matching.with_ammeters(pair_netlist())
+
+    assert all(names[(stage, index)] == [f"vammeter{(stage - 1) * 8 + index}"] for stage in STAGES for index in range(8))
+    assert "Xswitch2_5 VDD VSS ammeter13 D2_5 T2_5 OUTP OUTN TBUS switch_pair_s2" in text
+    assert "Vammeter13 bus2_5 ammeter13 0" in text
+    assert "Xunits VDD vbp vbc REF bus1_0 bus1_1" in text
+
+
+def test_switch_pairs_and_switch_devices_together_fail():
+    with pytest.raises(ValueError, match="both switch pairs and switch devices"):
+        matching.with_ammeters(pair_netlist(switches=True))
+
+
+def test_a_missing_switch_pair_fails():
+    with pytest.raises(ValueError, match="not 1 switches"):
+        matching.with_ammeters(pair_netlist().replace("Xswitch4_6", "* Xswitch4_6"))
+
+
+def raw(currents, values=None, kind="current"):
+    variables = ["\t0\tv(outp)\tvoltage"] + [f"\t{number}\t{name}\t{kind}" for number, name in enumerate(currents, 1)]
     values = values or ["0.9"] + [repr(value) for value in currents.values()]
     return "\n".join(["Title: test", f"No. Variables: {len(variables)}", "No. Points: 1", "Variables:", *variables,
                       "Values:", " 0\t" + values[0], *[f"\t{value}" for value in values[1:]]]) + "\n"
@@ -114,6 +149,23 @@ def test_a_text_file_fails(tmp_path):
 
     with pytest.raises(ValueError, match="not an ascii raw file"):
         matching.read_currents(path)
+
+
+def test_bus_voltages(tmp_path):
+    nodes = {f"v(xdut.bus{stage}_{index})": 0.9 + stage / 100 + index / 1000 for stage in STAGES for index in range(8)}
+    path = tmp_path / "matching.raw"
+    path.write_text(raw(nodes, kind="voltage"))
+
+    assert matching.bus_voltages(path) == pytest.approx({stage: 0.9035 + stage / 100 for stage in STAGES}, rel=1e-12)
+
+
+def test_a_missing_bus_voltage_fails(tmp_path):
+    nodes = {f"v(xdut.bus{stage}_{index})": 1.0 for stage in STAGES for index in range(8) if (stage, index) != (3, 2)}
+    path = tmp_path / "matching.raw"
+    path.write_text(raw(nodes, kind="voltage"))
+
+    with pytest.raises(ValueError, match="bus3_2"):
+        matching.bus_voltages(path)
 
 
 def array(errors=None, unit=1e-6):
@@ -227,7 +279,6 @@ def test_unknown_bench_fails():
         matching.main("weight")
 
 
-
 def test_slots_are_taken_one_each(tmp_path, monkeypatch):
     monkeypatch.setattr(matching, "SLOTS", tmp_path / "slots")
     monkeypatch.setattr(matching, "slot_count", lambda: 2)
@@ -280,3 +331,127 @@ def test_ratio_spread_against_the_unit(ratio, units):
     expected = SIGMA_UNIT_TT * math.sqrt(1 / units[0] + 1 / units[1])
 
     assert relative_sigma(samples()[ratio]) == pytest.approx(expected, rel=0.3)
+
+
+# Hand checks of the weights at tt: the schematic run here, the extracted array from a sign-off run
+
+EXTRACTED = ROOT / "tests/cases/matching/extracted_tt.txt"
+MASTER_UNITS = 400
+LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
+
+
+def printed(text):
+    """Figures of lines 'name = number', failing on any other line but comments."""
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("#") or not line.strip():
+            continue
+        name, equals, value = line.partition(" = ")
+        if not equals:
+            raise ValueError(f"unparsed line '{line}'")
+        found[name.strip()] = float(value)
+    return found
+
+
+@pytest.fixture(scope="module")
+def schematic(tmp_path_factory):
+    """The weights bench on views/dac_array.spice at tt, with OUTP, OUTN, TBUS and REF at 0.9 and at 1.0 V."""
+    found = {}
+    for outputs in (0.9, 1.0):
+        folder = tmp_path_factory.mktemp(f"weights_{outputs}")
+        header = folder / "header.spice"
+        header.write_text(f".lib {LIBRARY} tt\n.option klu\n.temp 27\n.param vdd=1.8\n")
+        environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(header), SIGNOFF_VDD="1.8",
+                           SIGNOFF_NETLIST=str(ROOT / "views/dac_array.spice"), SIGNOFF_OUTPUTS=str(outputs))
+        done = subprocess.run([sys.executable, "benches/matching.py", "weights"], cwd=ROOT, env=environment,
+                              capture_output=True, text=True)
+        assert done.returncode == 0, done.stderr
+        found[outputs] = printed(done.stdout)
+    return found
+
+
+def test_printed_figures_fail_on_a_garbled_line():
+    with pytest.raises(ValueError, match="unparsed"):
+        printed("ratio_12 = 3.99\nratio_23: 3.99\n")
+
+
+@pytest.mark.parametrize("ratio", ["ratio_12", "ratio_23", "ratio_34"])
+def test_extracted_ratio_against_the_schematic(schematic, ratio):
+    """The wiring moves no ratio by more than 0.01 %."""
+    assert printed(EXTRACTED.read_text())[ratio] == pytest.approx(schematic[0.9][ratio], rel=1e-4)
+
+
+@pytest.mark.parametrize("upper", [1, 2, 3])
+def test_schematic_ratio_against_the_bus_voltages(schematic, upper):
+    """A ratio falls below 4 by the units' relative output conductance times the rise of the upper stage's bus.
+
+    The conductance comes from the stage-1 element's current and bus at the two output voltages.
+    """
+    low, high = schematic[0.9], schematic[1.0]
+    conductance = -(high["s1_e0_abs_ua"] / low["s1_e0_abs_ua"] - 1) / (high["bus1_v"] - low["bus1_v"])
+    expected = 4 * (1 - conductance * (low[f"bus{upper}_v"] - low[f"bus{upper + 1}_v"]))
+
+    assert 4 - low[f"ratio_{upper}{upper + 1}"] == pytest.approx(4 - expected, rel=0.3)
+
+
+def test_element_against_the_master(schematic):
+    """A stage-1 element carries 64 units' share of the master's current, less the wiring's few tenths of a percent."""
+    extracted = printed(EXTRACTED.read_text())
+    share = 64 * extracted["on_master_ua"] / MASTER_UNITS
+
+    assert schematic[0.9]["s1_e0_abs_ua"] == pytest.approx(share, rel=0.002)
+    assert extracted["s1_e0_abs_ua"] == pytest.approx(share, rel=0.02)
+
+
+# A stage-1 unit swapped with a stage-2 unit in the placement
+
+SWAP = ROOT / "tests/cases/matching/unit_swap.patch"
+SWAPPED = ROOT / "tests/cases/matching/unit_swap_tt.txt"
+
+
+def test_unit_swap_patch_trades_two_units(tmp_path):
+    """The planted placement differs from the drawn one in one unit of s1_0 and one of s2_0, which trade places."""
+    copy = tmp_path / "library"
+    shutil.copytree(ROOT / "clinch", copy / "clinch", ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["git", "apply", str(SWAP)], cwd=copy, check=True)
+    code = ("from clinch.placement import common_centroid\n"
+            "from clinch.blocks.dac_array import COLUMNS, ROWS\n"
+            "print(sorted(common_centroid(COLUMNS, ROWS).units.items()))\n")
+    units = [dict(ast.literal_eval(subprocess.run([sys.executable, "-c", code], cwd=folder, capture_output=True, text=True,
+                                      check=True).stdout)) for folder in (ROOT, copy)]
+
+    changed = {position: (units[0][position], units[1][position]) for position in units[0]
+               if units[0][position] != units[1][position]}
+    assert sorted(changed.values()) == [("s1_0", "s2_0"), ("s2_0", "s1_0")]
+
+
+def swap_runs():
+    runs, current = {}, None
+    for line in SWAPPED.read_text().splitlines():
+        if line in ("# drawn", "# swapped"):
+            current = runs.setdefault(line[2:], [])
+        elif current is not None:
+            current.append(line)
+    if set(runs) != {"drawn", "swapped"}:
+        raise ValueError(f"{SWAPPED} holds no drawn and swapped runs")
+    return {name: printed("\n".join(lines)) for name, lines in runs.items()}
+
+
+def test_swap_runs_without_a_run_fail(tmp_path, monkeypatch):
+    case = tmp_path / "unit_swap_tt.txt"
+    case.write_text("# drawn\nratio_12 = 3.999972\n")
+    monkeypatch.setattr(sys.modules[__name__], "SWAPPED", case)
+
+    with pytest.raises(ValueError, match="no drawn and swapped runs"):
+        swap_runs()
+
+
+def test_unit_swap_moves_the_figures_past_their_resolution():
+    """The swap moves ratio_12 and s1_e0 by more than ten steps of their seven printed digits, yet far inside the rows."""
+    runs = swap_runs()
+    drawn, swapped = runs["drawn"], runs["swapped"]
+
+    assert abs(swapped["ratio_12"] - drawn["ratio_12"]) > 10 * 1e-6
+    assert abs(swapped["s1_e0_ua"] - drawn["s1_e0_ua"]) > 10 * 1e-5
+    assert swapped["s2_e0_ua"] - drawn["s2_e0_ua"] == pytest.approx(drawn["s1_e0_ua"] - swapped["s1_e0_ua"], rel=0.2)
+    assert passes("weights.ratio_12", swapped["ratio_12"]) and passes("weights.s1_dev_pct", swapped["s1_dev_pct"])
