@@ -13,15 +13,12 @@ more in ngspice.
     signoff sim signoff/dac.toml mismatch --corner tt --samples 2
 """
 
-import fcntl
 import os
 import re
-import subprocess
 import sys
-import tempfile
-import time
 from pathlib import Path
 
+from memory_slots import run_ngspice
 from wiring_drops import BUS_ABOVE, SPICEINIT, net_of, raw_values, read_raw
 
 OUTPUTS = float(os.environ.get("SIGNOFF_OUTPUTS", "0.9"))
@@ -62,16 +59,6 @@ quit
 .endc
 .end
 """
-
-# The sign-off starts a run for every core, and each run of the extracted
-# array holds about 3 GB, so that eight at once ran the machine out of its
-# 23 GB. Each run waits for a free slot, one for every 4 GB of memory less
-# one. A slot is a file lock, which the system frees when a run is killed.
-# The slots sit in the system's temporary folder, so that runs of two
-# clones on one machine share them.
-RUN_MEMORY_GB = 4
-SLOTS = Path(tempfile.gettempdir()) / "clinch_matching_slots"
-
 
 def length(words):
     found = dict(word.split("=", 1) for word in words if "=" in word)
@@ -199,28 +186,6 @@ def deck(header, netlist, ports, vdd, raw):
                        pins=" ".join(pins), raw=raw, guesses="\n".join(guesses))
 
 
-def slot_count():
-    for line in Path("/proc/meminfo").read_text().splitlines():
-        if line.startswith("MemTotal:"):
-            return max(1, int(line.split()[1]) // (RUN_MEMORY_GB * 1024 * 1024) - 1)
-    raise RuntimeError("/proc/meminfo gives no MemTotal")
-
-
-def take_slot():
-    """An open slot file under an exclusive lock, closed once ngspice has ended."""
-    SLOTS.mkdir(parents=True, exist_ok=True)
-    count = slot_count()
-    while True:
-        for number in range(count):
-            handle = open(SLOTS / f"slot{number}", "w")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                return handle
-            except BlockingIOError:
-                handle.close()
-        time.sleep(1)
-
-
 def main(kind):
     if kind not in ("mismatch", "elements", "weights"):
         raise ValueError(f"no bench {kind}; mismatch, elements or weights")
@@ -233,11 +198,8 @@ def main(kind):
     netlist.write_text(text)
     path.write_text(deck(header, netlist, ports, vdd, raw))
     (folder / ".spiceinit").write_text(SPICEINIT)
-    slot = take_slot()
-    run = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    slot.close()
-    (folder / "matching.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or not raw.exists():
+    returncode, _ = run_ngspice(path)
+    if returncode != 0 or not raw.exists():
         raise RuntimeError(f"ngspice failed on {path}, see matching.log")
     elements, full_scale = element_currents(read_currents(raw), names)
     found = figures(kind, elements, full_scale)

@@ -28,8 +28,10 @@ Ordinary operation
      - ``benches/bias_wake.sp`` and ``benches/bias_states.sp`` drive IREF as
        a current into the pin of the extracted ``bias`` cell, and the row
        ``bias_unit_current`` holds the current that the master sets at five
-       corners (``doc/bias.md``). The array's own wake and power-down rows
-       are not built yet: ``dac:spec:wake*`` and ``dac:spec:pd_current*``.
+       corners (``doc/bias.md``). The array's own wake and power-down
+       benches (``benches/wake.sp``, ``benches/powerdown.sp``) feed IREF the
+       same way and hold the rows ``wake`` and ``pd_current``
+       (``doc/dynamics.md``).
    * - O2
      - Absolute element currents carry the master and mirror errors, so the
        stage-1 sigma row reads 0.45 to 1.7 %.
@@ -59,8 +61,10 @@ Ordinary operation
      - VBC branch of at least 16 uA during wake.
      - The VBC diode of ``bias`` runs at 40 uA, and ``benches/bias_wake.sp``
        puts VBC's fall in the wake at five corners, 0.41 to 0.45 us to
-       within 10 mV, inside the row ``bias_wake`` (``doc/bias.md``). The
-       array's wake row is not built yet: ``dac:spec:wake*``.
+       within 10 mV, inside the row ``bias_wake`` (``doc/bias.md``). On the
+       extracted array ``benches/wake.sp`` puts VBC's fall at 588 to 630 ns
+       and the wake at 1.48 to 1.63 us at five corners, inside the row
+       ``wake`` (``doc/dynamics.md``).
 
 Budgets
 -------
@@ -94,9 +98,12 @@ Budgets
        (``doc/switch_pair.md``). The bias cell's logic pfets are 0.35 um
        long (``tests/test_bias.py::test_logic_pfets_are_long``), and its
        keep-alive is sized at ff 85 C with the low resistor corner, where
-       the row ``bias_pd_current`` holds the cell at 0.21 uA. Stays open for
-       the array's drivers until the whole array exists: the powerdown
-       bench of the array is not built yet, ``dac:spec:pd_current*``.
+       the row ``bias_pd_current`` holds the cell at 0.21 uA. Closed with
+       the array's drivers in the count: ``benches/powerdown.sp`` holds the
+       extracted array, its 32 drivers and test switches included, at 0.13
+       to 0.22 uA at five corners with every bit low, every bit high and
+       every test select high, inside the row ``pd_current``
+       (``doc/dynamics.md``).
    * - B3
      - As O5, wake 1.85 to 1.95 us with a 4 uA VBC branch.
      - medium
@@ -110,8 +117,9 @@ Budgets
      - Unit level: rows ``slice_change_p`` and ``slice_change_n`` of
        ``benches/slice_compliance.sp`` on the extracted ``element_slice`` at
        five corners, 0.057 % at ff_hot with the unit of W = 9 um and
-       L = 12 um (``doc/element_slice.md``). The array's compliance bench
-       is not built yet: ``dac:spec:fs_change*``.
+       L = 12 um (``doc/element_slice.md``). Array level: row ``fs_change``
+       of ``benches/compliance.sp`` on the extracted array, 0.026 to 0.044 %
+       at five corners (``doc/dynamics.md``).
    * - B5
      - CI does not close with margin on two cores.
      - medium
@@ -138,7 +146,7 @@ Limits, errors and mode changes
        draw 2.2 uA.
      - high
      - As B2.
-     - As B2.
+     - As B2, closed with the array's drivers in the count.
    * - L2
      - Stage-1 sigma at ff -40 C reads 0.53 %, and a row at tt alone would
        never see it.
@@ -151,7 +159,8 @@ Limits, errors and mode changes
      - Wake at ss -40 C with a 4 uA VBC branch takes 2.2 us.
      - medium
      - As O5.
-     - As O5, with ss_cold among the five corners of ``bias_wake``.
+     - As O5, with ss_cold among the five corners of ``bias_wake`` and of
+       the array's ``wake`` row, 1.50 us at ss_cold.
    * - L4
      - Wildcard pending rows hide a second failure behind a first.
      - medium
@@ -201,8 +210,10 @@ Second round: the first cells
      - medium
      - Both bands are taken from the full-scale swing above the 0.5 V
        termination, 0.37 mV for settling and 0.75 mV for wake.
-     - Not built yet: ``dac:spec:settling*`` and ``dac:spec:wake*``, whose
-       locked row texts carry the rule.
+     - ``benches/settling.sp`` and ``benches/wake.sp`` take each band as
+       0.05 % or 0.1 % of the full-scale current of their operating points
+       across the 1.1 kOhm termination, as the locked rows say
+       (``doc/dynamics.md``).
    * - R1
      - On the falling edge of T the test switch turns off before an output
        gate has fallen, and the element current has nowhere to go for
@@ -282,9 +293,11 @@ Third round: the benches of the binding rows
      - medium
      - Each final value is the operating point of the settled state, and
        the wake run lasts past every timer of the bias.
-     - Not built yet: ``dac:spec:settling*`` and ``dac:spec:wake*``. The
-       wake stand-in of the sizing study (``benches/wake_standin.sp``)
-       already takes its final value from an operating point.
+     - ``benches/settling.sp`` takes each final value from the operating
+       point with the code held, and ``benches/wake.sp`` from the one with
+       PD low, and a run still outside its band at the end gives no figure.
+       ``tests/test_dynamics.py`` runs both on stand-ins with a slow tail
+       and with a held boost, and neither gives a figure.
 
 The wake with the resized unit
 ------------------------------
@@ -310,7 +323,9 @@ The wake with the resized unit
        ``benches/bias_choice.sp``. Its wake bench ``benches/bias_wake.sp``
        loads VBP with 680 extracted unit cells, so the kick is in the bench,
        and the row ``bias_wake`` holds at five corners (``doc/bias.md``).
-       The array's wake row is not built yet: ``dac:spec:wake*``.
+       On the extracted array the kick is 103 to 134 mV and the row
+       ``wake`` holds at 1.48 to 1.63 us (``benches/wake.sp``,
+       ``doc/dynamics.md``).
 
 Fourth round: the drawn array
 -----------------------------
@@ -379,7 +394,8 @@ Fourth round: the drawn array
        stands 3.43 mV above the pin, and the least stage-1 stack is
        0.451 V against the 0.434 V it needs (``doc/dac_array.md``, Wiring
        drops, on the drawing with the bias ground strap of R10). The
-       compliance row ``dac:spec:fs_change*`` is still pending.
+       compliance row ``fs_change`` holds at 0.026 to 0.044 % at five
+       corners (``benches/compliance.sp``, ``doc/dynamics.md``).
 
 Fifth round: the redrawn array
 ------------------------------
@@ -432,8 +448,8 @@ Fifth round: the redrawn array
        OUTP = 1.3 V at the five corners (``doc/dac_array.md``, Wiring
        drops), while ``bias_vbc_margin`` reads 89.9 to 118.0 mV, inside
        its 80 to 150 mV (``doc/bias.md``). ``tests/test_wiring_drops.py``
-       holds the margin's reading. The compliance row
-       ``dac:spec:fs_change*`` is still pending.
+       holds the margin's reading. The compliance row ``fs_change`` holds
+       at 0.026 to 0.044 % at five corners (``doc/dynamics.md``).
    * - R12
      - The wake allowance rests on a table from an earlier drawing, and
        the bias bench carries none of the array's VBC and VBP wiring.
@@ -446,7 +462,9 @@ Fifth round: the redrawn array
        (``doc/bias.md``, Wake-up). The array's VBC and VBP wiring, about
        3 pF and 14 pF, would add about 115 ns by an estimate, not a run,
        so that about 0.47 us of the 2 us would be left at ss 85 C. The
-       array's wake row is still pending (``dac:spec:wake*``).
+       wake row, measured on the extracted array with ``benches/wake.sp``,
+       holds at 1.48 to 1.63 us, about 250 ns later than ``bias_wake``,
+       and leaves 372 ns at ff_hot (``doc/dynamics.md``).
    * - R13
      - The settling budget no longer follows from the drawing, and the
        locked bands were fixed at 0.37 and 0.75 mV of the designed 680 uA.
@@ -454,11 +472,12 @@ Fifth round: the redrawn array
      - The locked rows take each band from the full scale of the settled
        operating points, and settling runs at ss_hot and ss_cold on the
        extracted array.
-     - Partly answered. The lock now takes the settling and wake bands
-       from the settled operating points of the same corner and sample,
-       and ``signoff/pending`` says so for both rows. The settling and wake
-       benches of the extracted array are not written yet
-       (``dac:spec:settling*``, ``dac:spec:wake*``).
+     - The lock takes the settling and wake bands from the settled
+       operating points of the same corner and sample.
+       ``benches/settling.sp`` runs on the extracted array at five corners,
+       ss_hot and ss_cold among them, and settles in 62 to 79 ns against
+       the budget of about 70 ns and the row's 100 ns
+       (``doc/dynamics.md``).
    * - R14
      - KLU cannot start on the extracted array, and the start that ngspice
        offers costs minutes.

@@ -15,6 +15,7 @@ from spice_run import ROOT
 
 sys.path.insert(0, str(ROOT / "benches"))
 import matching  # noqa: E402
+import memory_slots  # noqa: E402
 
 # Rows of our configuration and of the locked limits that it includes.
 ROWS = {row["figure"]: row for name in ("dac.toml", "dac.limits.toml")
@@ -280,17 +281,17 @@ def test_unknown_bench_fails():
 
 
 def test_slots_are_taken_one_each(tmp_path, monkeypatch):
-    monkeypatch.setattr(matching, "SLOTS", tmp_path / "slots")
-    monkeypatch.setattr(matching, "slot_count", lambda: 2)
-    first, second = matching.take_slot(), matching.take_slot()
+    monkeypatch.setattr(memory_slots, "SLOTS", tmp_path / "slots")
+    monkeypatch.setattr(memory_slots, "slot_count", lambda: 2)
+    first, second = memory_slots.take_slot(), memory_slots.take_slot()
 
     assert {Path(first.name).name, Path(second.name).name} == {"slot0", "slot1"}
     first.close()
-    assert Path(matching.take_slot().name).name == "slot0"
+    assert Path(memory_slots.take_slot().name).name == "slot0"
 
 
 def test_slot_count_from_memory():
-    assert matching.slot_count() >= 1
+    assert memory_slots.slot_count() >= 1
 
 
 # Hand checks of the tt Monte Carlo of the extracted array against the unit sizing study

@@ -22,6 +22,7 @@ netlist beside its GDS from the same description.
 | `signoff sim signoff/dac.toml wiring_drops --corner ss_hot` | prints the supply, bus and strap drops of the extracted array with every element on OUTP at 1.3 V, the bias mirror's ground above the VSS pin, and each stage's least cascode margin over the schematic's vdsat |
 | `signoff sim signoff/dac.toml mismatch --corner tt --samples 2` | prints the stage-1 element currents and the ratios of the extracted array from one operating point a sample, as do `elements` and `weights` (`doc/matching.md`) |
 | `signoff sim signoff/dac.toml weights --corner tt --schematic --at outputs=1.0` | prints the ratios, one element's current and each stage's bus voltage on the schematic with the outputs at 1.0 V in place of 0.9 V, for the split of the ratio error in `doc/matching.md` |
+| `signoff sim signoff/dac.toml wake --corner tt` | runs the wake deck on the extracted array through `benches/array_deck.py`, as are `compliance`, `settling` and `powerdown` (`doc/dynamics.md`) |
 | `signoff sim signoff/dac.toml op_time --corner tt` | prints the read time, and the analysis time and Newton iterations of each of six operating points of the extracted array in one run |
 
 On a fresh machine `.ci/run` installs what the tests need and then calls
@@ -57,7 +58,7 @@ row, a run ends SIGNOFF OPEN at best.
 | `clinch/placement.py` | common-centroid and row-ordered placement of the array's units |
 | `clinch/gradients.py` | the placement's sensitivity to threshold gradients, from the placed coordinates |
 | `clinch/route.py` | the array's router on fixed tracks |
-| `benches/` | ngspice decks, one per bench, the unit sizing study with its wake stand-in, the bias study, and the readers of the extracted array (supply network, wiring drops) |
+| `benches/` | ngspice decks, one per bench, the unit sizing study with its wake stand-in, the bias study, the readers of the extracted array (supply network, wiring drops, matching), and the runner of the array's decks with its memory slots |
 | `signoff/` | `dac.toml`, the locked limits copy, `pending` |
 | `views/` | committed netlists, held equal to the built ones |
 | `tests/` | pytest, with own inputs in `tests/cases/` |
@@ -96,12 +97,23 @@ so that `.ci/run` built its virtual environment from it, and shared the
 machine with single ngspice runs. On two cores
 the sign-off reported the times below, and its checks overlap. Pytest
 took 16 to 21 s. These runs were made before the matching benches of the
-array. With them, `signoff run signoff/dac.toml` took 24 min 18 s on 8
-cores in the working tree after e387cad (84 CPU-minutes, spec 1,455 s),
-with the 125 runs of `benches/matching.py` four at a time for memory. The
-whole `.ci/run` on two cores was not timed with them. From the CPU time it
-would take about 45 minutes. The unit sizing study is not part of CI: it took
-6 minutes on 8 cores (`python3 benches/unit_sizing.py`).
+array.
+
+With the matching benches, `.ci/run` on a clean clone of 718c4b6 took
+35 min 13 s on 8 cores (pytest 531 passed), while single ngspice runs
+shared the machine. On a clean clone of 2edda1b under `taskset -c 0,1` it
+took 61 min 34 s, 111 CPU-minutes, with spec at 3,610 s. Both ended
+SIGNOFF OPEN on the pending rows only. The two-core run is 1.6 minutes over
+the hour. It shared the machine with runs of the array's decks on the other
+six cores, and its 125 matching runs were already down to one operating
+point each, so no point a sample is left to cut. The ff_cold samples take
+about 74 s each against 21 s at tt, about 37 of the 111 CPU-minutes.
+
+The compliance, settling, wake and powerdown decks add about 62
+CPU-minutes at five corners (Run time of the array's decks below). On two
+cores that is about 31 minutes more, some 93 minutes in all, an estimate
+from the CPU times and not a run. The unit sizing study is not part of CI:
+it took 6 minutes on 8 cores (`python3 benches/unit_sizing.py`).
 
 | Check | Two cores, before the array (2b318b7) | Two cores, rows fed at both ends (58f543a) | Two cores, tree supply (3a0041a) | Two cores, round-robin placement (5c32b57) | Two cores, bias ground strap (566c1f9) |
 |---|---|---|---|---|---|
@@ -165,3 +177,25 @@ gmin stepping, past the bench's allowance of 30 minutes in
 `signoff/dac.toml`. KLU takes under a minute for the same point.
 `benches/wiring_drops.py` now takes about 21 s a corner, its read
 included.
+
+## Run time of the array's decks
+
+The compliance, settling, wake and powerdown decks were run as the
+sign-off runs them, through `benches/array_deck.py`, with the header of
+each corner and the extracted netlist of the sign-off run of 718c4b6, two
+or three runs at a time on this machine. The times are wall times of one
+run, its read of about 15 s included, and the CPU time is within 3 % of
+them. Runs marked with an asterisk were made with the deck's earlier and
+smaller largest step (0.5 ns for settling, 5 ns for wake).
+
+| Deck | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| compliance | 134 s | 141 s | 163 s | 174 s | 143 s |
+| settling | 162 s | 319 s * | 163 s | 333 s | 156 s |
+| wake | 318 s | 606 s * | 230 s | 386 s | 220 s |
+| powerdown | 59 s | 63 s | 64 s | 167 s | 55 s |
+
+The four decks come to about 62 CPU-minutes at five corners with the
+present steps. The compliance deck took 448 s at tt as a DC sweep of 0.1 V
+steps, every point of which fell into gmin stepping. The matching bench
+takes about 21 s a run at tt and 74 s at ff_cold (`doc/matching.md`).

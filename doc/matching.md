@@ -40,8 +40,9 @@ ways.
 
 Each extracted run holds about 3 GB. The sign-off starts one run a core,
 and eight runs at once were killed for memory on this machine's 23 GB. The
-bench therefore takes one of a fixed number of slots, one for every 4 GB of
-memory less one, before it starts ngspice.
+bench therefore takes one of a fixed number of slots, one for every 3.5 GB
+of memory less one (five here), before it starts ngspice
+(`benches/memory_slots.py`). The array's other decks share the slots.
 
 ## Results
 
