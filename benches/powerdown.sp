@@ -40,7 +40,7 @@ Xdut vdd vss iref pd outp outn tbus ref
 .nodeset v(xdut.bus3_0)=0.90 v(xdut.bus3_1)=0.90 v(xdut.bus3_2)=0.90 v(xdut.bus3_3)=0.90 v(xdut.bus3_4)=0.90 v(xdut.bus3_5)=0.90 v(xdut.bus3_6)=0.90 v(xdut.bus3_7)=0.90
 .nodeset v(xdut.bus4_0)=0.90 v(xdut.bus4_1)=0.90 v(xdut.bus4_2)=0.90 v(xdut.bus4_3)=0.90 v(xdut.bus4_4)=0.90 v(xdut.bus4_5)=0.90 v(xdut.bus4_6)=0.90 v(xdut.bus4_7)=0.90
 
-* CPU budget: see the README, Run time of the array's transients
+* CPU budget: see the README, Run time of the array's decks
 .option reltol=1e-4
 
 .control

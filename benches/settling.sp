@@ -123,7 +123,7 @@ Xdut vdd vss iref pd outp outn tbus ref
 .nodeset v(xdut.bus3_0)=1.03 v(xdut.bus3_1)=1.03 v(xdut.bus3_2)=1.03 v(xdut.bus3_3)=1.03 v(xdut.bus3_4)=1.03 v(xdut.bus3_5)=1.03 v(xdut.bus3_6)=1.03 v(xdut.bus3_7)=1.03
 .nodeset v(xdut.bus4_0)=0.97 v(xdut.bus4_1)=0.97 v(xdut.bus4_2)=0.97 v(xdut.bus4_3)=0.97 v(xdut.bus4_4)=0.97 v(xdut.bus4_5)=0.97 v(xdut.bus4_6)=0.97 v(xdut.bus4_7)=0.97
 
-* CPU budget: see the README, Run time of the array's transients
+* CPU budget: see the README, Run time of the array's decks
 .option reltol=1e-4
 
 .control
@@ -154,8 +154,8 @@ meas tran edge_fall when v(d1_0)=$&half fall=1
 
 * last moment outside the band after each edge
 * Each deviation is read as its excess over the band, so the last crossing
-* of zero is the last moment the output leaves its band. A window that
-* ends outside the band leaves its mark of 1e30.
+* of zero is the last moment the output leaves its band. A window without
+* a crossing leaves its mark of 1e30.
 let band_high = 5e-4 * {$high_plot}.high_fs * 1.1k
 let band_low = 5e-4 * {$low_plot}.low_fs * 1.1k
 let away_rise_p = abs(v(outp) - {$high_plot}.high_p) - band_high

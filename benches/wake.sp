@@ -49,7 +49,7 @@ Xdut vdd vss iref pd outp outn tbus ref
 * The transients start from power-down, where ngspice's own start serves.
 .nodeset v(xdut.vbp)=0.55 v(xdut.vbc)=0.45 v(iref)=0.9
 
-* CPU budget: see the README, Run time of the array's transients
+* CPU budget: see the README, Run time of the array's decks
 .option reltol=1e-4
 
 .control
