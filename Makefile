@@ -1,7 +1,9 @@
 PYTHON ?= python3
 CONFIG := signoff/dac.toml
+SPEC ?= build/signoff/dac/spec
+PLOT ?= build/model/spectrum.png
 
-.PHONY: all layout views test
+.PHONY: all layout views test model
 
 all: layout
 	signoff run $(CONFIG)
@@ -11,6 +13,9 @@ layout:
 
 views: layout
 	cp build/spice/*.spice views/
+
+model:
+	$(PYTHON) -m clinch.model $(SPEC) --plot $(PLOT)
 
 test:
 	$(PYTHON) -m pytest -q

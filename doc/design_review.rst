@@ -54,7 +54,10 @@ Ordinary operation
      - The loop filter with a gain of 2 clips stages 2 to 4.
      - medium
      - H(z) = (z - 0.5)/(z - 1)^2, clipped fraction reported.
-     - Not built yet: ``clinch:model:modulators``.
+     - ``tests/test_model.py::test_every_stage_clips_under_one_percent_at_the_tone``
+       holds every stage under 1 % at the specified tone, and ``make model``
+       prints each stage's clipped fraction beside the SNR
+       (``doc/model.md``).
    * - O5
      - The wake budget left out VBC, which falls 1.1 to 1.35 V into 6 pF.
      - medium

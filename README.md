@@ -16,6 +16,7 @@ netlist beside its GDS from the same description.
 | `make test` | runs pytest, the build and the sign-off, and prints `signoff/pending` |
 | `make layout` | only builds the layouts and netlists |
 | `make views` | copies the built netlists to `views/`, where `[[rebuilt]]` holds them equal |
+| `make model` | prints the behavioural model's SNR for ideal, corner and Monte Carlo weights of the sign-off run in `build/signoff/dac/spec` (another with `SPEC=`) and draws its spectrum to `build/model/spectrum.png` (`PLOT=`), as in `doc/model.md` |
 | `python3 benches/unit_sizing.py` | reruns the unit sizing study and writes `doc/unit_sizing.md` |
 | `python3 benches/supply_network.py NETLIST` | counts the resistors, nodes, largest node degree and value range of VDD and VSS in an extracted netlist |
 | `python3 -m clinch.gradients` | prints the placement's sensitivity to linear and second-order threshold gradients, as tabled in `doc/dac_array.md` |
@@ -40,10 +41,12 @@ fails when the sign-off says FAIL. The same environment outside CI:
 
 The project needs the machine's `signoff` command, the sky130A process kit
 under `PDK_ROOT`, ngspice, Magic, Netgen and KLayout on `PATH`, and Python
-3.11 or later with klayout, numpy, scipy and pytest. `signoff` is the project's
-sign-off. Its last line is one of SIGNOFF PASS, OPEN, PARTIAL, FAIL or
-ERROR, and only SIGNOFF PASS is signed off. While `signoff/pending` holds a
-row, a run ends SIGNOFF OPEN at best.
+3.11 or later with klayout, numpy, scipy and pytest. `make model` also needs
+matplotlib (`python3 -m pip install matplotlib`) for its spectrum. It is
+imported only there, CI does not install it, and `make model` says so when
+it is missing. `signoff` is the project's sign-off. Its last line is one of
+SIGNOFF PASS, OPEN, PARTIAL, FAIL or ERROR, and only SIGNOFF PASS is signed
+off. While `signoff/pending` holds a row, a run ends SIGNOFF OPEN at best.
 
 ## Layout of the repository
 
@@ -58,6 +61,7 @@ row, a run ends SIGNOFF OPEN at best.
 | `clinch/placement.py` | common-centroid and row-ordered placement of the array's units |
 | `clinch/gradients.py` | the placement's sensitivity to threshold gradients, from the placed coordinates |
 | `clinch/route.py` | the array's router on fixed tracks |
+| `clinch/model.py` | the behavioural model of the four modulators with DWA, its SNR from the sign-off's element weights, and the reader of a sign-off run |
 | `benches/` | ngspice decks, one per bench, the unit sizing study with its wake stand-in, the bias study, the readers of the extracted array (supply network, wiring drops, matching), and the runner of the array's decks with its memory slots |
 | `signoff/` | `dac.toml`, the locked limits copy, `pending` |
 | `views/` | committed netlists, held equal to the built ones |
