@@ -1,8 +1,8 @@
 """Element currents and weights of the extracted element array from one operating point.
 
 The sign-off runs it as a command bench, once a corner and sample, with its
-header and the extracted netlist of dac_array, as three benches: mismatch,
-elements and weights. Every element is on OUTP and OUTP, OUTN, TBUS and REF
+header and the extracted netlist of dac_array, as two benches: mismatch and
+weights. Every element is on OUTP and OUTP, OUTN, TBUS and REF
 are held at 0.9 V. A copy of the netlist puts a zero-volt source in series
 with the bus terminal of each of the 96 switches, so that one operating
 point gives all 32 element currents. Steering elements to OUTN and TBUS
@@ -155,24 +155,22 @@ def bus_voltages(path):
 
 
 def figures(kind, elements, full_scale):
-    """The printed figures of one bench: mismatch, elements or weights."""
+    """The printed figures of one bench: mismatch or weights."""
     unit = full_scale / FULL_SCALE_UNITS
     stage_mean = {stage: sum(elements[(stage, index)] for index in range(8)) / 8 for stage in UNITS}
     ratios = {f"ratio_{stage}{stage + 1}": stage_mean[stage] / stage_mean[stage + 1] for stage in (1, 2, 3)}
     found = {}
     if kind == "mismatch":
-        found.update({f"s1_e{index}_ua": elements[(1, index)] / unit for index in range(8)})
+        found.update({f"s{stage}_e{index}_ua": elements[(stage, index)] / unit for stage in UNITS for index in range(8)})
         found.update({f"s1_e{index}_abs_ua": elements[(1, index)] * 1e6 for index in range(8)})
         found.update(ratios)
-    elif kind == "elements":
-        found.update({f"s{stage}_e{index}_ua": elements[(stage, index)] / unit for stage in UNITS for index in range(8)})
     elif kind == "weights":
         found.update(ratios)
         deviations = [abs(elements[(1, index)] / stage_mean[1] - 1) for index in range(8)]
         found["s1_dev_pct"] = max(deviations) * 100
         found["s1_e0_abs_ua"] = elements[(1, 0)] * 1e6
     else:
-        raise ValueError(f"no bench {kind}; mismatch, elements or weights")
+        raise ValueError(f"no bench {kind}; mismatch or weights")
     found["fs_ua"] = full_scale * 1e6
     return found
 
@@ -187,8 +185,8 @@ def deck(header, netlist, ports, vdd, raw):
 
 
 def main(kind):
-    if kind not in ("mismatch", "elements", "weights"):
-        raise ValueError(f"no bench {kind}; mismatch, elements or weights")
+    if kind not in ("mismatch", "weights"):
+        raise ValueError(f"no bench {kind}; mismatch or weights")
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, vdd = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_VDD"]
     text, ports, names = with_ammeters(Path(os.environ["SIGNOFF_NETLIST"]).read_text())

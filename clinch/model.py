@@ -217,7 +217,7 @@ def read_run(folder):
     """Weights of each corner and of each Monte Carlo sample from a sign-off run folder.
 
     The corners come from weights/CORNER/command.log. The samples come from
-    elements/tt_sample_N/command.log, since values.csv keeps only the
+    mismatch/tt_sample_N/command.log, since values.csv keeps only the
     statistics of the element rows and not the currents of each sample.
     """
     folder = Path(folder)
@@ -233,13 +233,13 @@ def read_run(folder):
             raise ValueError(f"no {missing[0]} in {path}")
         corners[corner] = corner_weights(figures)
 
-    names = [path.name.removeprefix("tt_sample_") for path in (folder / "elements").glob("tt_sample_*")]
+    names = [path.name.removeprefix("tt_sample_") for path in (folder / "mismatch").glob("tt_sample_*")]
     count = sum(1 for name in names if name.isdigit())
     if count < SAMPLES:
         raise ValueError(f"{SAMPLES} samples needed in {folder / 'elements'}, found {count}")
     samples = []
     for number in range(1, count + 1):
-        path = folder / "elements" / f"tt_sample_{number}" / "command.log"
+        path = folder / "mismatch" / f"tt_sample_{number}" / "command.log"
         samples.append(sample_weights(read_log(path), path))
     return corners, np.array(samples)
 
@@ -258,8 +258,8 @@ def report(folder, length=LENGTH, tone_bin=TONE_BIN):
     sample_outputs = output(modulation, samples)
     sample_snr = snr(sample_outputs, tone_bin)
     lowest = worst(sample_snr)
-    rows += [(f"Elements bench at tt, mean of {len(samples)} samples", float(np.mean(sample_snr)), PAPER["mismatch"]),
-             (f"Elements bench at tt, worst (sample {lowest + 1})", float(sample_snr[lowest]), PAPER["mismatch"])]
+    rows += [(f"Mismatch bench at tt, mean of {len(samples)} samples", float(np.mean(sample_snr)), PAPER["mismatch"]),
+             (f"Mismatch bench at tt, worst (sample {lowest + 1})", float(sample_snr[lowest]), PAPER["mismatch"])]
 
     # the ideal spectrum is drawn last, over the worst sample's out-of-band noise
     spectra = {f"worst sample ({lowest + 1})": power_spectrum(sample_outputs[lowest]),

@@ -3,6 +3,7 @@
 import ast
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -229,10 +230,10 @@ def test_mismatch_figures():
     assert found["fs_ua"] == pytest.approx(680.064, rel=1e-9)
 
 
-def test_element_figures_of_every_stage():
-    found = figures("elements", {(4, 6): 0.03})
+def test_mismatch_figures_of_every_stage():
+    found = figures("mismatch", {(4, 6): 0.03})
 
-    assert len([name for name in found if name.startswith("s")]) == 32
+    assert len([name for name in found if re.fullmatch(r"s\d_e\d_ua", name)]) == 32
     assert found["s4_e6_ua"] == pytest.approx(1.03 * 680 / 680.03, rel=1e-9)
     assert found["s3_e1_ua"] == pytest.approx(4 * 680 / 680.03, rel=1e-9)
 

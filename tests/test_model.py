@@ -35,9 +35,9 @@ def run(tmp_path):
     for corner, text in sections(CASES / "weights.txt", "corner").items():
         (tmp_path / "weights" / corner).mkdir(parents=True)
         (tmp_path / "weights" / corner / "command.log").write_text(text)
-    for number, text in sections(CASES / "elements_tt.txt", "sample").items():
-        (tmp_path / "elements" / f"tt_sample_{number}").mkdir(parents=True)
-        (tmp_path / "elements" / f"tt_sample_{number}" / "command.log").write_text(text)
+    for number, text in sections(CASES / "mismatch_tt.txt", "sample").items():
+        (tmp_path / "mismatch" / f"tt_sample_{number}").mkdir(parents=True)
+        (tmp_path / "mismatch" / f"tt_sample_{number}" / "command.log").write_text(text)
     return tmp_path
 
 
@@ -173,28 +173,28 @@ def test_the_reader_fails_without_a_ratio(run):
 
 
 def test_the_reader_fails_without_an_element(run):
-    path = run / "elements" / "tt_sample_17" / "command.log"
+    path = run / "mismatch" / "tt_sample_17" / "command.log"
     path.write_text("".join(line for line in path.read_text().splitlines(True) if not line.startswith("s3_e5_ua")))
     with pytest.raises(ValueError, match="no s3_e5_ua in .*tt_sample_17"):
         model.read_run(run)
 
 
 def test_the_reader_fails_on_29_samples(run):
-    (run / "elements" / "tt_sample_30" / "command.log").unlink()
-    (run / "elements" / "tt_sample_30").rmdir()
+    (run / "mismatch" / "tt_sample_30" / "command.log").unlink()
+    (run / "mismatch" / "tt_sample_30").rmdir()
     with pytest.raises(ValueError, match="30 samples needed .* found 29"):
         model.read_run(run)
 
 
 def test_the_reader_fails_on_a_gap_in_the_samples(run):
-    (run / "elements" / "tt_sample_7").rename(run / "elements" / "tt_sample_31")
+    (run / "mismatch" / "tt_sample_7").rename(run / "mismatch" / "tt_sample_31")
     with pytest.raises(ValueError, match="no file .*tt_sample_7"):
         model.read_run(run)
 
 
 @pytest.mark.parametrize("line", ["s1_e0_ua = 63.9x", "Warning: singular matrix", "s1_e0_ua ="])
 def test_the_reader_fails_on_a_line_it_cannot_read(run, line):
-    path = run / "elements" / "tt_sample_3" / "command.log"
+    path = run / "mismatch" / "tt_sample_3" / "command.log"
     path.write_text(path.read_text() + line + "\n")
     with pytest.raises(ValueError, match="tt_sample_3.*not 'name = number'"):
         model.read_run(run)
@@ -225,14 +225,14 @@ def test_the_short_report_of_the_fixture_run(run):
 @pytest.mark.parametrize("order", [(1, 2), (2, 1)])
 def test_the_report_names_the_worst_sample_in_both_orders(run, order):
     ideal, skewed = order
-    element = run / "elements" / "tt_sample_{}" / "command.log"
+    element = run / "mismatch" / "tt_sample_{}" / "command.log"
     text = "".join(f"s{stage}_e{index}_ua = {units}\n"
                    for stage, units in enumerate(model.UNITS, 1) for index in range(model.ELEMENTS))
     element_text = text.replace("s1_e0_ua = 64", "s1_e0_ua = 64.64")
     Path(str(element).format(ideal)).write_text(text)
     Path(str(element).format(skewed)).write_text(element_text)
     rows, _, _ = model.report(run, model.SHORT_LENGTH, model.SHORT_TONE_BIN)
-    assert rows[7][0] == f"Elements bench at tt, worst (sample {skewed})"
+    assert rows[7][0] == f"Mismatch bench at tt, worst (sample {skewed})"
 
 
 def test_the_plot_says_when_matplotlib_is_missing(monkeypatch, tmp_path):

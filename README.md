@@ -21,7 +21,7 @@ netlist beside its GDS from the same description.
 | `python3 benches/supply_network.py NETLIST` | counts the resistors, nodes, largest node degree and value range of VDD and VSS in an extracted netlist |
 | `python3 -m clinch.gradients` | prints the placement's sensitivity to linear and second-order threshold gradients, as tabled in `doc/dac_array.md` |
 | `signoff sim signoff/dac.toml wiring_drops --corner ss_hot` | prints the supply, bus and strap drops of the extracted array with every element on OUTP at 1.3 V, the bias mirror's ground above the VSS pin, and each stage's least cascode margin over the schematic's vdsat |
-| `signoff sim signoff/dac.toml mismatch --corner tt --samples 2` | prints the stage-1 element currents and the ratios of the extracted array from one operating point a sample, as do `elements` and `weights` (`doc/matching.md`) |
+| `signoff sim signoff/dac.toml mismatch --corner tt --samples 2` | prints every element current and the ratios of the extracted array from one operating point a sample, as does `weights` with the largest stage-1 deviation (`doc/matching.md`) |
 | `signoff sim signoff/dac.toml weights --corner tt --schematic --at outputs=1.0` | prints the ratios, one element's current and each stage's bus voltage on the schematic with the outputs at 1.0 V in place of 0.9 V, for the split of the ratio error in `doc/matching.md` |
 | `signoff sim signoff/dac.toml wake --corner tt` | runs the wake deck on the extracted array through `benches/array_deck.py`, as are `compliance`, `settling` and `powerdown` (`doc/dynamics.md`) |
 | `signoff sim signoff/dac.toml op_time --corner tt` | prints the read time, and the analysis time and Newton iterations of each of six operating points of the extracted array in one run |

@@ -13,12 +13,12 @@ in `doc/unit_sizing.md`, and the array's placement and wiring in
 ## Bench
 
 `benches/matching.py` is one command bench that the sign-off runs under
-three names. `mismatch` prints the stage-1 element currents referred to the
-sample's mean unit current (full scale over 680), the same as absolute
-currents, the three ratios and the full scale. `elements` prints all 32
-element currents referred the same way, for the stretch rows and for the
-behavioural model. `weights` prints the three ratios and `s1_dev_pct`,
-the largest deviation of a stage-1 element from the stage-1 mean.
+two names. `mismatch` prints all 32 element currents referred to the
+sample's mean unit current (full scale over 680), the stage-1 currents
+again as absolute currents, the three ratios and the full scale. The
+element rows and the behavioural model read it. `weights` prints the
+three ratios and `s1_dev_pct`, the largest deviation of a stage-1 element
+from the stage-1 mean.
 
 Every element is steered to OUTP, and OUTP, OUTN, TBUS and REF are held at
 0.9 V with the bias cell fed 4 uA into IREF. The bench copies the extracted
@@ -108,11 +108,11 @@ of the whole, so its referred figure is about 5 % below sigma_u / 8.
 
 ## Spread of the 32 elements
 
-The elements bench ran 30 samples at tt in the sign-off run of `.ci/run`
-on a clean clone of 718c4b6, whose drawing is fdea9e0's. Each element
-current is referred to its sample's full scale over 680. The expected
-figure is sigma_u over the square root of the element's units, less its
-own share of the full scale, with sigma_u = 0.566 %.
+The mismatch bench ran 30 samples at tt in a sign-off run of the tree of
+the commit that has it print all 32 elements, whose drawing is fdea9e0's.
+Each element current is referred to its sample's full scale over 680. The
+expected figure is sigma_u over the square root of the element's units,
+less its own share of the full scale, with sigma_u = 0.566 %.
 
 | Stage | Units an element | Sigma over mean, least to largest of eight (%) | Mean of eight (%) | Expected (%) | Lowest and highest sample (uA) |
 |---|---|---|---|---|---|
@@ -122,8 +122,9 @@ own share of the full scale, with sigma_u = 0.566 %.
 | 4 | 1 | 0.496 to 0.618 | 0.545 | 0.566 | 0.9854 to 1.0122 |
 
 Without mismatch the elements of a stage differ only through the wiring.
-At tt on the same extraction (`benches/matching.py elements`, run as the
-sign-off runs it) the largest deviation from the stage mean is 3.7 ppm in
+At tt (`benches/matching.py mismatch`, run as the sign-off runs it on the
+netlist that `signoff sim` extracted from e8c724f, whose drawing is also
+fdea9e0's) the largest deviation from the stage mean is 3.7 ppm in
 stage 1, 11.5 ppm in stage 2, 10.1 ppm in stage 3 and 406 ppm in stage 4,
 whose elements are single units at different places in the supply grid.
 
@@ -194,9 +195,9 @@ extracted array within 2 % of 64 / 400 of the master's current.
 
 `tests/cases/matching/unit_swap.patch` moves the outermost unit of s1_0 to
 the place of the innermost unit of s2_0 and back. Both views change alike,
-and LVS of the patched drawing matched. The patched copy was extracted
-with `signoff sim signoff/dac.toml elements --corner tt` and both the
-drawn and the patched netlists were run without mismatch.
+and LVS of the patched drawing matched. The patched copy was extracted by
+`signoff sim` at tt, and both the drawn and the patched netlists were run
+through `benches/matching.py` without mismatch.
 
 | Figure at tt | Drawn | Swapped | Change |
 |---|---|---|---|

@@ -38,7 +38,7 @@ default (`doc/matching.md` describes the benches).
 |---|---|---|
 | ideal | 64, 16, 4 and 1 units | alike |
 | each of tt, ss_cold, ss_hot, ff_cold and ff_hot | ratio_12, ratio_23 and ratio_34 in `weights/CORNER/command.log` | alike, since the bench prints only the ratios and the largest stage-1 deviation |
-| 30 Monte Carlo samples at tt | s1_e0_ua to s4_e7_ua in `elements/tt_sample_N/command.log` | each its own |
+| 30 Monte Carlo samples at tt | s1_e0_ua to s4_e7_ua in `mismatch/tt_sample_N/command.log` | each its own |
 
 The samples are read from the per-sample logs because `values.csv` holds
 only the statistics of each element row. The reader stops with an error on
@@ -58,10 +58,12 @@ lowest. The paper used 524288 points averaged over two frames.
 
 ## Results
 
-The table was printed by `make model
+The table was printed by `make model` on a sign-off run of the tree of the
+commit that reads the samples from the mismatch bench, whose drawing is
+fdea9e0's. The spectrum was drawn by `make model
 SPEC=/work/ci1/build/signoff/dac/spec PLOT=doc/model_spectrum.png` on the
-working tree after d32c704. The folder is the sign-off run of 718c4b6.
-The run took 2.0 s of wall time.
+sign-off run of 718c4b6, whose elements bench printed the same 32 currents
+in every sample to the last digit. The table's run took 1.6 s of wall time.
 
 | Weights | SNR (dB FS) | Paper's Table 1 (dB FS) |
 |---|---|---|
@@ -71,8 +73,8 @@ The run took 2.0 s of wall time.
 | Weights bench, ss_hot | 125.82 |  |
 | Weights bench, ff_cold | 125.82 |  |
 | Weights bench, ff_hot | 125.82 |  |
-| Elements bench at tt, mean of 30 samples | 122.79 | 120 |
-| Elements bench at tt, worst (sample 25) | 119.79 | 120 |
+| Mismatch bench at tt, mean of 30 samples | 122.79 | 120 |
+| Mismatch bench at tt, worst (sample 25) | 119.79 | 120 |
 | One stage of 32 elements, not modelled | | 104 |
 
 | Stage | Clipped samples (%) |
