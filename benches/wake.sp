@@ -2,25 +2,31 @@ Wake: the array from power-down to full scale into the terminated outputs
 
 * The array is held in power-down with the reference off, and the
 * transient starts from that operating point. At 200 ns PD falls and IREF
-* steps on at the same instant. The run goes on 3 us after PD falls, past
-* the bias cell's settling (the cell has no timer). The final value of each
-* output is the operating point with PD low and the same code (design
-* review R5), and its band is 0.1 % of that operating point's full-scale
-* current across the 1.1 kOhm termination. The wake is run twice, every
-* bit high with OUTP read and every bit low with OUTN read, and t_wake_ns
-* is the worse. A run that ends outside the band gives no figure.
+* steps on at the same instant. The reference puts 0.35 pF on the pin, the
+* most under which the wake holds its row at every corner (doc/dynamics.md).
+* The run goes on 3 us after PD falls, past the bias cell's settling (the
+* cell has no timer). The final value of each output is the operating point
+* with PD low and the same code (design review R5), and its band is 0.1 % of
+* that operating point's full-scale current across the 1.1 kOhm termination.
+* The wake is run twice, every bit high with OUTP read and every bit low
+* with OUTN read, and t_wake_ns is the worse. A run that ends outside the
+* band gives no figure.
 
 .param t_pd=200n t_stop=3.2u
 .csparam t_pd = {t_pd}
 .csparam t_stop = {t_stop}
 
-* supplies, reference and held ports
+* supplies and held ports
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vpd pd 0 dc 0 pwl(0 {vdd} {t_pd - 0.5n} {vdd} {t_pd + 0.5n} 0)
-Iref 0 iref dc 4u pwl(0 0 {t_pd - 0.5n} 0 {t_pd + 0.5n} 4u)
 Vtbus tbus 0 0.9
 Vref ref 0 0.9
+
+* the chip's reference
+.param c_iref=0.35p
+Iref 0 iref dc 4u pwl(0 0 {t_pd - 0.5n} 0 {t_pd + 0.5n} 4u)
+Ciref iref 0 {c_iref}
 
 * terminated outputs
 Rtermp outp termp 1.1k

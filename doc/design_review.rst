@@ -65,9 +65,9 @@ Ordinary operation
      - The VBC diode of ``bias`` runs at 40 uA, and ``benches/bias_wake.sp``
        puts VBC's fall in the wake at five corners, 0.41 to 0.45 us to
        within 10 mV, inside the row ``bias_wake`` (``doc/bias.md``). On the
-       extracted array ``benches/wake.sp`` puts VBC's fall at 588 to 630 ns
-       and the wake at 1.48 to 1.63 us at five corners, inside the row
-       ``wake`` (``doc/dynamics.md``).
+       extracted array ``benches/wake.sp`` puts VBC's fall at 667 to 736 ns
+       and the wake at 1.56 to 1.97 us at five corners, with 0.35 pF on the
+       IREF pin, inside the row ``wake`` (``doc/dynamics.md``).
 
 Budgets
 -------
@@ -326,9 +326,15 @@ The wake with the resized unit
        ``benches/bias_choice.sp``. Its wake bench ``benches/bias_wake.sp``
        loads VBP with 680 extracted unit cells, so the kick is in the bench,
        and the row ``bias_wake`` holds at five corners (``doc/bias.md``).
-       On the extracted array the kick is 103 to 134 mV and the row
-       ``wake`` holds at 1.48 to 1.63 us (``benches/wake.sp``,
+       On the extracted array the kick is 102 to 133 mV and the row
+       ``wake`` holds at 1.56 to 1.97 us (``benches/wake.sp``,
        ``doc/dynamics.md``).
+   * - I41
+     - 0.4 pF on the IREF pin makes the wake 2055 ns at ss -40 C.
+     - medium
+     - The port tables allow the reference at most 0.35 pF on the pin.
+     - ``benches/wake.sp`` with 0.35 pF holds the row ``wake`` at five
+       corners.
 
 Fourth round: the drawn array
 -----------------------------
@@ -465,9 +471,9 @@ Fifth round: the redrawn array
        (``doc/bias.md``, Wake-up). The array's VBC and VBP wiring, about
        3 pF and 14 pF, would add about 115 ns by an estimate, not a run,
        so that about 0.47 us of the 2 us would be left at ss 85 C. The
-       wake row, measured on the extracted array with ``benches/wake.sp``,
-       holds at 1.48 to 1.63 us, about 250 ns later than ``bias_wake``,
-       and leaves 372 ns at ff_hot (``doc/dynamics.md``).
+       wake row, measured on the extracted array with ``benches/wake.sp``
+       and 0.35 pF on the IREF pin, holds at 1.56 to 1.97 us and leaves
+       34 ns at ss_cold (``doc/dynamics.md``).
    * - R13
      - The settling budget no longer follows from the drawing, and the
        locked bands were fixed at 0.37 and 0.75 mV of the designed 680 uA.

@@ -113,9 +113,9 @@ six cores, and its 125 matching runs were already down to one operating
 point each, so no point a sample is left to cut. The ff_cold samples take
 about 74 s each against 21 s at tt, about 37 of the 111 CPU-minutes.
 
-The compliance, settling, wake and powerdown decks add about 62
+The compliance, settling, wake and powerdown decks add about 65
 CPU-minutes at five corners (Run time of the array's decks below). On two
-cores that is about 31 minutes more, some 93 minutes in all, an estimate
+cores that is about 32 minutes more, some 94 minutes in all, an estimate
 from the CPU times and not a run. The unit sizing study is not part of CI:
 it took 6 minutes on 8 cores (`python3 benches/unit_sizing.py`).
 
@@ -186,20 +186,23 @@ included.
 
 The compliance, settling, wake and powerdown decks were run as the
 sign-off runs them, through `benches/array_deck.py`, with the header of
-each corner and the extracted netlist of the sign-off run of 718c4b6, two
-or three runs at a time on this machine. The times are wall times of one
-run, its read of about 15 s included, and the CPU time is within 3 % of
-them. Runs marked with an asterisk were made with the deck's earlier and
-smaller largest step (0.5 ns for settling, 5 ns for wake).
+each corner. The compliance, settling and powerdown runs took the
+extracted netlist of the sign-off run of 718c4b6, two or three runs at a
+time on this machine. The wake runs took the netlist that `signoff sim`
+extracted from e8c724f, five runs at a time, with 0.35 pF on the
+IREF pin, each holding a memory slot from its start. The times are wall
+times of one run, its read of about 15 s included, and for the other three
+decks the CPU time is within 3 % of them. The run marked with an asterisk
+was made with the deck's earlier and smaller largest step of 0.5 ns.
 
 | Deck | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | compliance | 134 s | 141 s | 163 s | 174 s | 143 s |
 | settling | 162 s | 319 s * | 163 s | 333 s | 156 s |
-| wake | 318 s | 606 s * | 230 s | 386 s | 220 s |
+| wake | 310 s | 367 s | 230 s | 411 s | 264 s |
 | powerdown | 59 s | 63 s | 64 s | 167 s | 55 s |
 
-The four decks come to about 62 CPU-minutes at five corners with the
-present steps. The compliance deck took 448 s at tt as a DC sweep of 0.1 V
-steps, every point of which fell into gmin stepping. The matching bench
-takes about 21 s a run at tt and 74 s at ff_cold (`doc/matching.md`).
+The four decks come to about 65 CPU-minutes at five corners. The
+compliance deck took 448 s at tt as a DC sweep of 0.1 V steps, every
+point of which fell into gmin stepping. The matching bench takes about
+21 s a run at tt and 74 s at ff_cold (`doc/matching.md`).

@@ -32,7 +32,7 @@ written by `clinch/cells/bias.py`, with the mirror of
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.8 V and ground |
-| IREF | input | 4 uA sourced into the pin by the chip's reference while PD is low |
+| IREF | input | 4 uA sourced into the pin by the chip's reference, which steps on as PD falls and puts at most 0.35 pF on the pin |
 | PD | input | power-down, active high |
 | VBP | output | gate of every unit source |
 | VBC | output | gate of every cascode |
@@ -41,12 +41,15 @@ written by `clinch/cells/bias.py`, with the mirror of
 
 IREF flows into the drain of the mirror's diode unit, and the gate switch
 closes the diode onto the mirror's common gate ng. The switch carries no
-current once ng is charged, so its small overdrive at the diode's 0.9 to
-1.0 V costs nothing. As first drawn, a switch of 4 um carried the diode's
-4 uA in series, and at ss -40 C the ideal reference forced the pin to
-2.5 V through it (a run of `bias_states` on that netlist, not kept). The
-mirror's unit is 0.5 um by 2 um, whose gm/Id is 4.8 at tt and 3.9 to 6.1
-over the corners, so that the mirror runs in strong inversion (design
+current once ng is charged, so in steady state its small overdrive at the
+diode's 0.9 to 1.0 V costs nothing. During the wake it sits inside the
+diode's loop, and its resistance with capacitance on the IREF pin adds a
+second pole, which is why the reference may put at most 0.35 pF on the pin
+(`doc/dynamics.md`, Wake). As first drawn, a switch of 4 um carried the
+diode's 4 uA in series, and at ss -40 C the ideal reference forced the pin
+to 2.5 V through it (a run of `bias_states` on that netlist, not kept).
+The mirror's unit is 0.5 um by 2 um, whose gm/Id is 4.8 at tt and 3.9 to
+6.1 over the corners, so that the mirror runs in strong inversion (design
 review O2). A unit of 1 um by 1.5 um ran at 7.2 to 10.2 (run
 `bias_choice_mirror`).
 

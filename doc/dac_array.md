@@ -24,7 +24,7 @@ never signed off and serves the gradient study.
 | OUTP, OUTN | output | current outputs on met3 straps, compliance 0.5 to 1.3 V |
 | TBUS | output | test bus of the wake-up check, on a met3 strap |
 | REF | output | drain of the reference unit, on its met3 channel track |
-| IREF | input | 4 uA sourced into the pin by the chip's reference |
+| IREF | input | 4 uA sourced into the pin by the chip's reference, which steps on as PD falls and puts at most 0.35 pF on the pin |
 | PD | input | power-down, active high |
 | D1_0 ... D4_7 | input | one bit per element, stage first, high steers to OUTP |
 | T1_0 ... T4_7 | input | one test select per element, high steers to TBUS |

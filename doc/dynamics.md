@@ -8,7 +8,8 @@ output moves from 0.5 to 1.3 V. A full-scale step must settle within 0.05 %
 in 100 ns into the termination of 1.1 kOhm to 0.5 V with 1 pF. The array
 must wake from power-down to within 0.1 % of full scale in 2 us, and draw at
 most 1 uA in power-down. Every row holds on the extracted `dac_array` at the
-five corners. The circuits that set these figures are described in
+five corners with a reference that sources 4 uA into IREF, steps on as PD
+falls and puts at most 0.35 pF on the pin. The circuits that set these figures are described in
 `doc/bias.md` (wake-up and power-down), `doc/switch_pair.md` (the drivers)
 and `doc/dac_array.md` (the array and its wiring).
 
@@ -24,7 +25,7 @@ deck's figures.
 |---|---|---|
 | `compliance` | every element on one output, which steps from 0.5 to 1.3 V in steps of 0.2 V held 2 us each, the other output, TBUS and REF at 0.9 V, then the same on the other output | `fs_change_pct`, the larger change of an output's current over its steps, in % of the full scale at 0.9 V |
 | `settling` | 1 pF and 1.1 kOhm to 0.5 V on each output, every bit from low to high at 20 ns and back at 170 ns through gates of kit devices | `t_settle_ns`, the longest time from a bit edge to the last moment an output leaves its band, over both edges and both outputs |
-| `wake` | the settling load, the array in power-down with IREF off until PD falls and IREF steps on at 200 ns, run for 3 us more, once with every bit high and once with every bit low | `t_wake_ns`, the longer time from PD falling to the last moment OUTP (bits high) or OUTN (bits low) leaves its band |
+| `wake` | the settling load, the array in power-down with IREF off until PD falls and IREF steps on at 200 ns with 0.35 pF on the pin, run for 3 us more, once with every bit high and once with every bit low | `t_wake_ns`, the longer time from PD falling to the last moment OUTP (bits high) or OUTN (bits low) leaves its band |
 | `powerdown` | PD high, IREF off, outputs at 0.9 V, with every bit low, every bit high, and every bit low with every test select high | `i_pd_ua`, the largest current of the three states that leaves VDD and the inputs held at VDD |
 
 The settling and wake bands follow the locked rows and design review R5.
@@ -48,25 +49,26 @@ met the DC sweep within 0.1 ppm.
 ## Results
 
 The figures below are from runs of the four decks as the sign-off runs
-them (`benches/array_deck.py`), with the header of each corner and the
-extracted netlist of the sign-off run of 718c4b6, whose drawing is
-fdea9e0's. The settling and wake runs at ss_cold and the wake run at tt
-were made with the decks' earlier largest steps, 0.5 ns for settling and
-5 ns for wake, and the others with the present 2 ns and 20 ns. At tt the
-larger steps moved the settling time by 0.17 ns and the wake time by
-0.5 ns. The sign-off run of the commit that carries these benches measures
-every row again.
+them (`benches/array_deck.py`), with the header of each corner. The
+compliance, settling and power-down runs took the extracted netlist of the
+sign-off run of 718c4b6, whose drawing is fdea9e0's. The settling run at
+ss_cold was made with the deck's earlier largest step of 0.5 ns, and the
+others with the present 2 ns. At tt the larger step moved the settling
+time by 0.17 ns. The wake runs took the netlist that `signoff sim
+signoff/dac.toml wake --corner ss_cold` extracted from e8c724f, whose
+drawing is also fdea9e0's, and the present deck with 0.35 pF on the IREF
+pin. The sign-off run of each commit measures every row again.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | Full-scale change, 0.5 to 1.3 V (%) | 0.2 | 0.035 | 0.026 | 0.039 | 0.035 | 0.044 |
 | Settling (ns) | 100 | 75.4 | 62.2 | 77.9 | 72.2 | 79.2 |
-| Wake (ns) | 2000 | 1563 | 1503 | 1621 | 1480 | 1628 |
+| Wake (ns) | 2000 | 1645 | 1966 | 1706 | 1560 | 1706 |
 | Power-down current (uA) | 1 | 0.167 | 0.127 | 0.164 | 0.170 | 0.220 |
 | Full scale, every bit high (uA) | | 654.7 | 637.2 | 653.2 | 655.4 | 666.0 |
 
-Every row holds at every corner. The wake leaves the least margin, 372 ns
-at ff_hot.
+Every row holds at every corner. The wake leaves the least margin, 34 ns
+at ss_cold.
 
 ### Settling
 
@@ -90,17 +92,38 @@ value that the keep-alive replica holds in power-down.
 
 | Part of the wake | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| VBC fall (ns) | 600 | 630 | 608 | 597 | 588 |
-| VBP at its lowest (ns after PD falls) | 435 | 478 | 432 | 439 | 408 |
-| Kick of VBP (mV) | 115.6 | 103.2 | 109.2 | 122.4 | 133.9 |
-| Recovery, lowest VBP to the band (ns) | 1129 | 1024 | 1189 | 1041 | 1219 |
+| VBC fall (ns) | 683 | 736 | 695 | 676 | 667 |
+| VBP at its lowest (ns after PD falls) | 518 | 581 | 522 | 517 | 486 |
+| Kick of VBP (mV) | 115.2 | 101.8 | 108.4 | 122.2 | 133.2 |
+| Recovery, lowest VBP to the band (ns) | 1127 | 1385 | 1184 | 1043 | 1220 |
 | Held VBP against its operating value (mV) | 14.0 | 31.4 | 20.3 | 8.5 | -12.3 |
-| Wake (ns) | 1563 | 1503 | 1621 | 1480 | 1628 |
+| Wake (ns) | 1645 | 1966 | 1706 | 1560 | 1706 |
 
-The extracted array wakes about 250 ns later than the bias cell's own bench
-with 680 extracted units (`bias_wake`, 1.27 to 1.41 us), which carries none
-of the array's VBC and VBP wiring (design review R12). Every bit high and
-every bit low gave the same wake within 0.5 ns.
+The bias cell's own bench with 680 extracted units (`bias_wake`) wakes in
+1.27 to 1.41 us. It carries none of the array's VBC and VBP wiring (design
+review R12) and nothing on the IREF pin. Every bit high and every bit low
+gave the same wake within 0.2 ns.
+
+More capacitance on the IREF pin slows the wake, most at ss -40 C. The
+gate switch that closes the mirror's diode onto its gate lies inside the
+diode's loop, and with capacitance on the pin the pin overshoots while the
+mirror's gate lags behind it through the switch. The wake deck with other
+capacitances on the pin gave these figures on the same netlist.
+
+| Capacitance on IREF (pF) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 0 | | 1503 | | | |
+| 0.2 | | 1684 | | | |
+| 0.3 | 1633 | 1873 | 1694 | 1549 | 1695 |
+| 0.35 | 1645 | 1966 | 1706 | 1560 | 1706 |
+| 0.375 | | 2011 | | | |
+| 0.4 | | 2055 | | | |
+
+At 0.4 pF and ss_cold the pin rose 291 mV above its final value, 628 ns
+after PD fell, while the mirror's gate overshot by 16 mV at 1078 ns. OUTP
+then rang with a period of about 0.7 us, from -0.47 % of full scale 1.6 us
+after PD fell to +0.27 % at 1.9 us, and stayed in its band only from
+2.05 us.
 
 ### Power-down
 
@@ -113,8 +136,10 @@ at the other corners.
 
 ## Hand checks
 
-`tests/test_dynamics.py` holds the recorded tt and ff_hot runs above
-(`tests/cases/dynamics/`) against these estimates.
+`tests/test_dynamics.py` holds recorded runs at tt and ff_hot
+(`tests/cases/dynamics/`) against these estimates. They are the settling
+and power-down runs above and a wake run of 718c4b6's netlist with nothing
+on the IREF pin, since the estimates leave the pin out.
 
 | Figure | Estimate | Estimate | Run | Tolerance |
 |---|---|---|---|---|
