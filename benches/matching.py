@@ -2,13 +2,12 @@
 
 The sign-off runs it as a command bench, once a corner and sample, with its
 header and the extracted netlist of dac_array, as two benches: mismatch and
-weights. Every element is on OUTP and OUTP, OUTN, TBUS and REF
-are held at 0.9 V. A copy of the netlist puts a zero-volt source in series
-with the bus terminal of each of the 96 switches, so that one operating
-point gives all 32 element currents. Steering elements to OUTN and TBUS
-took five operating points a sample for stage 1 and sixteen for all 32, and
-each operating point after the first costs the extracted array about 11 s
-more in ngspice.
+weights. Every element is on OUTP and OUTP, OUTN, TBUS and REF are held at
+0.9 V. A copy of the netlist puts a zero-volt source in series with the bus
+terminal of each of the 96 switches, so that one operating point gives all
+32 element currents. Steering elements to OUTN and TBUS took five operating
+points a sample for stage 1 and sixteen for all 32, and each operating
+point after the first costs the extracted array about 11 s more in ngspice.
 
     signoff sim signoff/dac.toml mismatch --corner tt --samples 2
 """

@@ -236,7 +236,7 @@ def read_run(folder):
     names = [path.name.removeprefix("tt_sample_") for path in (folder / "mismatch").glob("tt_sample_*")]
     count = sum(1 for name in names if name.isdigit())
     if count < SAMPLES:
-        raise ValueError(f"{SAMPLES} samples needed in {folder / 'elements'}, found {count}")
+        raise ValueError(f"{SAMPLES} samples needed in {folder / 'mismatch'}, found {count}")
     samples = []
     for number in range(1, count + 1):
         path = folder / "mismatch" / f"tt_sample_{number}" / "command.log"

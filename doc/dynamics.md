@@ -2,16 +2,17 @@
 
 ## Design
 
-Four locked rows decide whether the array works as a converter output and
-as a duty-cycled block. The full scale may change by at most 0.2 % while an
+Four locked rows decide whether the array works as a converter output and as
+a duty-cycled block. The full scale may change by at most 0.2 % while an
 output moves from 0.5 to 1.3 V. A full-scale step must settle within 0.05 %
 in 100 ns into the termination of 1.1 kOhm to 0.5 V with 1 pF. The array
 must wake from power-down to within 0.1 % of full scale in 2 us, and draw at
 most 1 uA in power-down. Every row holds on the extracted `dac_array` at the
 five corners with a reference that sources 4 uA into IREF, steps on as PD
-falls and puts at most 0.35 pF on the pin. The circuits that set these figures are described in
-`doc/bias.md` (wake-up and power-down), `doc/switch_pair.md` (the drivers)
-and `doc/dac_array.md` (the array and its wiring).
+falls and puts at most 0.35 pF on the pin. The circuits that set these
+figures are described in `doc/bias.md` (wake-up and power-down),
+`doc/switch_pair.md` (the drivers) and `doc/dac_array.md` (the array and its
+wiring).
 
 ## Benches
 
